@@ -1,0 +1,25 @@
+alcove chain: gain for a 1 kHz, 2 mVpp tone from 100 kOhm a side, untrimmed
+
+.param trim_code=0
+.include $ROOT/circuits/alcove_top.spice
+.include $ROOT/benches/frontend.inc
+.model alcove_seq_model d_cosim(simulation="$ROOT/build/cosim/alcove_seq_cosim.so")
+
+* TONE
+* 1 mV amplitude a side in antiphase around VCM: 2 mVpp differential
+Vsp src_p 0 sin(0.45 0.5m 1k 0 0 0)
+Vsn src_n 0 sin(0.45 -0.5m 1k 0 0 0)
+
+* ENABLE
+Ven en_src 0 pwl(0 0 1u 0 1.005u {vddd})
+
+.save v(src_p) v(src_n) v(outp) v(outn)
+
+.control
+tran 50n 1.1m 0 200n
+let vin = v(src_p) - v(src_n)
+let vout = v(outp) - v(outn)
+wrdata chain_wave.txt vin vout
+rusage totcputime
+.endc
+.end

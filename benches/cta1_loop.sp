@@ -1,0 +1,204 @@
+CTA1 loop stability, operating point, gain and settling with bias, power-down switches and loads
+
+* SUPPLY AND CONTROLS
+VDDA vdda 0 {vdd}
+VENB enbs 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+RENB enbs enb 1k
+VRST rsts 0 dc 0 pwl(0 0 12u 0 12.01u {vdd} 14.5u {vdd} 14.51u 0)
+RRST rsts rst 1k
+VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.01u 0 14.5u 0 14.51u {vdd})
+RRSTB rstbs rstb 1k
+VHOLD holds 0 dc {vdd} pwl(0 0 12u 0 12.01u {vdd})
+RHOLD holds hold 1k
+VVCM vcms 0 0.45
+RVCM vcms vcm 100
+
+* BLOCKS
+XPD vdda 0 enb vddb vddc vpb vnb vsu vgp vgn vcp vtl vcmr fbp fbn alcove_pdsw
+XB vddb vddc 0 rst vpb vnb vsu vgp vgn vcp vtl vcmr alcove_bias
+XDUT vddc 0 inp inn outp outn fbp fbn vcm rst rstb vgp vgn vcp vtl vcmr alcove_cta1
+
+* DTLNA STACK ON EACH INPUT PLATE
+* Three 2 pF stage caps in series behind the hold switch; a 0.245 V differential step at 20 us
+* moves the plates 57% of the way.
+VDTP dtps 0 dc 0.45 pwl(0 0.45 20u 0.45 20.01u 0.5725)
+VDTN dtns 0 dc 0.45 pwl(0 0.45 20u 0.45 20.01u 0.3275)
+XSP1 dtps sp1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSP2 sp1 sp2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSP3 sp2 dtp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XHP inp hold dtp 0 sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN1 dtns sn1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSN2 sn1 sn2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSN3 sn2 dtn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XHN inn hold dtn 0 sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CBP1 sp1 0 19f ; estimated wire load, bottom plates
+CBP2 sp2 0 19f ; estimated wire load, bottom plates
+CBN1 sn1 0 19f ; estimated wire load, bottom plates
+CBN2 sn2 0 19f ; estimated wire load, bottom plates
+
+* OUTPUT LOADS
+* ADC sampling cap, downconverter series string (eight 125 fF) and its switch parasitics
+CADCP outp 0 1p
+CADCN outn 0 1p
+CDC outp outn 15.6f
+CSWP outp 0 20f
+CSWN outn 0 20f
+
+* LOOP PROBES
+* A probe sits between each output and its feedback plates (Tian's double injection). For .ac the
+* floating nodes are held at their values at the end of the transient by 1 TH inductors, which are
+* open above 1 Hz and carry no current during the transient.
+VPRP outp fbp dc 0 ac 0
+VPRN outn fbn dc 0 ac 0
+IINP 0 fbp dc 0 ac 0
+IINN 0 fbn dc 0 ac 0
+VHFP hfp 0 dc 0
+VHFN hfn 0 dc 0
+VHCM hcm 0 dc 0
+VHNA hna 0 dc 0
+VHNB hnb 0 dc 0
+VHPA hpa 0 dc 0
+VHPB hpb 0 dc 0
+LHFP fbp hfp 1T
+LHFN fbn hfn 1T
+LHCM xdut.cms hcm 1T
+LHNA xdut.gna hna 1T
+LHNB xdut.gnb hnb 1T
+LHPA xdut.gpa hpa 1T
+LHPB xdut.gpb hpb 1T
+
+.save i(vprp) i(vprn) v(vdda) v(outp) v(outn) v(inp) v(inn) v(vcmr) i(vdda) v(xdut.cms) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb) v(fbp) v(fbn)
+.save @m.xdut.xmnia.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmpia.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xmnib.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmpib.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]
+
+.control
+* WAKE, RESET, STEP
+tran 5n 30u
+let vod = v(outp)-v(outn)
+let voc = (v(outp)+v(outn))/2
+let vid = v(inp)-v(inn)
+meas tran ocm avg voc from=19u to=19.9u
+meas tran odiff0 avg vod from=19u to=19.9u
+meas tran odiff1 avg vod from=29u to=30u
+meas tran idiff0 avg vid from=19u to=19.9u
+meas tran idiff1 avg vid from=29u to=30u
+meas tran odiffs find vod at=23.11u
+meas tran idn avg @m.xdut.xmnia.msky130_fd_pr__nfet_01v8[id] from=19u to=19.9u
+meas tran idp avg @m.xdut.xmpia.msky130_fd_pr__pfet_01v8[id] from=19u to=19.9u
+meas tran idt avg @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id] from=19u to=19.9u
+meas tran idd avg i(vdda) from=19u to=19.9u
+let gain = (odiff1-odiff0)/(idiff1-idiff0)
+let settle = 100*abs((odiffs-odiff1)/(odiff1-odiff0))
+let rst_mv = 1000*odiff0
+let id_mn_na = 1e9*idn
+let id_mp_na = abs(1e9*idp)
+let share_mn = id_mn_na/1000
+let share_mp = id_mp_na/1000
+let itail_na = 1e9*idt
+let idd_ua = -1e6*idd
+echo "gain = $&gain"
+echo "ocm_v = $&ocm"
+echo "rst_step_mv = $&rst_mv"
+echo "settle_err_pct = $&settle"
+echo "id_mn_na = $&id_mn_na"
+echo "id_mp_na = $&id_mp_na"
+echo "share_mn = $&share_mn"
+echo "share_mp = $&share_mp"
+echo "itail_na = $&itail_na"
+echo "idd_ua = $&idd_ua"
+
+* HOLD THE STATE AFTER RESET
+meas tran vddv find v(vdda) at=19.9u
+set vddval = $&vddv
+meas tran hfp find v(fbp) at=19.9u
+meas tran hfn find v(fbn) at=19.9u
+meas tran hcm find v(xdut.cms) at=19.9u
+meas tran hna find v(xdut.gna) at=19.9u
+meas tran hnb find v(xdut.gnb) at=19.9u
+meas tran hpa find v(xdut.gpa) at=19.9u
+meas tran hpb find v(xdut.gpb) at=19.9u
+alter vhfp dc = $&hfp
+alter vhfn dc = $&hfn
+alter vhcm dc = $&hcm
+alter vhna dc = $&hna
+alter vhnb dc = $&hnb
+alter vhpa dc = $&hpa
+alter vhpb dc = $&hpb
+
+* LOOP GAINS, INPUT PLATES DRIVEN AND FLOATING
+set pm_min = 360
+set cm_min = 360
+foreach hold 1 0
+  if $hold = 1
+    alter vhold dc = $vddval
+  else
+    alter vhold dc = 0
+  end
+  foreach mode 0 180
+    alter iinp acmag = 0
+    alter iinn acmag = 0
+    alter vprp acmag = 1
+    alter vprn acmag = 1
+    alter vprn acphase = $mode
+    ac dec 20 100 1g
+    let va = v(outp)-v(outn)
+    let vb = v(fbp)-v(fbn)
+    if $mode = 0
+      let va = v(outp)+v(outn)
+      let vb = v(fbp)+v(fbn)
+    end
+    let tv = -va/vb
+    set p1 = $curplot
+    alter vprp acmag = 0
+    alter vprn acmag = 0
+    alter iinp acmag = 1
+    alter iinn acmag = 1
+    alter iinn acphase = $mode
+    ac dec 20 100 1g
+    let ip = i(vprp)-i(vprn)
+    if $mode = 0
+      let ip = i(vprp)+i(vprn)
+    end
+    let ti = -ip/(2+ip)
+    let tv = {$p1}.tv
+    let tl = (tv*ti-1)/(tv+ti+2)
+    let tm = mag(tl)
+    let tp = 180/pi*cph(tl)
+    let f = real(frequency)
+    let n = length(tm)
+    let k = 0
+    let pm = 0
+    let fc = 0
+    while k < n-1
+      if tm[k] >= 1
+        if tm[k+1] < 1
+          let x = (ln(tm[k]))/(ln(tm[k])-ln(tm[k+1]))
+          let pm = 180+tp[k]+x*(tp[k+1]-tp[k])
+          let fc = f[k]*exp(x*ln(f[k+1]/f[k]))
+        end
+      end
+      let k = k+1
+    end
+    let lg = tm[6]
+    let fk = fc/1000
+    if $mode = 180
+      echo "dm_pm_hold$hold = $&pm"
+      echo "dm_fc_khz_hold$hold = $&fk"
+      echo "loop_gain_1k_hold$hold = $&lg"
+      if pm < $pm_min
+        set pm_min = $&pm
+      end
+    else
+      echo "cm_pm_hold$hold = $&pm"
+      echo "cm_fc_khz_hold$hold = $&fk"
+      if pm < $cm_min
+        set cm_min = $&pm
+      end
+    end
+  end
+end
+echo "pm_deg = $pm_min"
+echo "cm_pm_deg = $cm_min"
+.endc
+.end

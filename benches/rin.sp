@@ -1,0 +1,33 @@
+alcove rin: input resistance, DC gain and power with the committed trim code
+
+.include $ROOT/circuits/trim_code.inc
+.include $ROOT/circuits/alcove_top.spice
+.include $ROOT/benches/frontend.inc
+.model alcove_seq_model d_cosim(simulation="$ROOT/build/cosim/alcove_seq_cosim.so")
+
+* INPUT
+* +5 mV until settled, then -5 mV for 16 frames; each window is two frames
+.param step_at=210u
+Vsp src_p 0 pwl(0 0.4525 {step_at} 0.4525 {step_at+1u} 0.4475)
+Vsn src_n 0 pwl(0 0.4475 {step_at} 0.4475 {step_at+1u} 0.4525)
+
+* ENABLE
+Ven en_src 0 pwl(0 0 1u 0 1.005u {vddd})
+
+* Window charges need 0.1 fC a frame.
+.options chgtol=1e-16 abstol=1e-13
+
+.save v(src_p) v(src_n) v(inp) v(inn) v(outp) v(outn) i(Vip) i(Vin) i(Vdda) v(vdda)
+
+.control
+tran 50n 390u 0 100n
+let iin_p = -i(Vip)
+let iin_n = -i(Vin)
+let vsrc = v(src_p) - v(src_n)
+let vpin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+let pdda = -i(Vdda) * v(vdda)
+wrdata rin_wave.txt iin_p iin_n vsrc vpin vout pdda
+rusage totcputime
+.endc
+.end

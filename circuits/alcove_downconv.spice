@@ -1,0 +1,77 @@
+.subckt alcove_downconv VDDA VSSA VCM OUTP OUTN PCP PCN DS DS_B DP DR
+
+* CAPACITORS
+* The string runs C1 C5 C2 C6 C3 C7 C4 C8 from OUTP to OUTN. Each pair shares
+* its bottom plate (m1 to m4), so a pair needs no switch inside it. In the
+* parallel phase the tops of C1 to C4 go to PCP, the tops of C5 to C8 to PCN,
+* and the shared bottoms to VCM.
+XC1 t1 m1 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75   $ 125 fF, M = 8
+XC5 t5 m1 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC2 t2 m2 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC6 t6 m2 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC3 t3 m3 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC7 t7 m3 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC4 t4 m4 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+XC8 t8 m4 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+
+* ESTIMATED WIRE LOADS
+* two bottom plates of 8.3 um over field a pair: 1.7 fF area, 2.7 fF edge, 0.6 fF routing
+CW_M1 m1 VSSA 5f
+CW_M2 m2 VSSA 5f
+CW_M3 m3 VSSA 5f
+CW_M4 m4 VSSA 5f
+* top plates, routing only
+CW_T1 t1 VSSA 1f
+CW_T2 t2 VSSA 1f
+CW_T3 t3 VSSA 1f
+CW_T4 t4 VSSA 1f
+CW_T5 t5 VSSA 1f
+CW_T6 t6 VSSA 1f
+CW_T7 t7 VSSA 1f
+CW_T8 t8 VSSA 1f
+
+* SERIES SWITCHES
+* String nodes span 0.45 to 1.15 V. Both devices of a gate are weakest near
+* 0.85 V at ss_cold, where W/L of 13 and 27 still give about 470 kOhm; into
+* the 16 fF string and 125 fF units that settles well inside the two cycles.
+XMS0N OUTP DS t1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS0P OUTP DS_B t1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1N t5 DS t2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1P t5 DS_B t2 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2N t6 DS t3 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2P t6 DS_B t3 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3N t7 DS t4 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3P t7 DS_B t4 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4N t8 DS OUTN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4P t8 DS_B OUTN VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PARALLEL SWITCHES
+* Every cap holds at most 88 mV, so once its bottom reaches VCM every terminal
+* sits within 0.35 to 0.6 V and a plain NMOS has 1 V of drive at 1.62 V.
+XMPP1 t1 DP PCP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPP2 t2 DP PCP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPP3 t3 DP PCP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPP4 t4 DP PCP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN5 t5 DP PCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN6 t6 DP PCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN7 t7 DP PCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN8 t8 DP PCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPM1 m1 DP VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPM2 m2 DP VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPM3 m3 DP VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPM4 m4 DP VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RESET
+* Each cap is emptied two cycles before every series phase. The series string
+* fixes only the sum of the cap voltages, so without the reset the lines'
+* common mode would keep whatever switch charge it collects, frame after frame.
+* After the parallel phase every plate is within 0.35 to 0.6 V, so NMOS will do.
+XMR1 t1 DR m1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR5 t5 DR m1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2 t2 DR m2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR6 t6 DR m2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 t3 DR m3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR7 t7 DR m3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 t4 DR m4 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR8 t8 DR m4 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends alcove_downconv

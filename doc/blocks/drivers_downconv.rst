@@ -1,0 +1,80 @@
+Switch drivers and M:1 downconverter
+====================================
+
+Switch drivers
+--------------
+
+alcove_drivers turns each sequencer phase into a true and a complementary VDDA-level net with two inverters. The first gives X_B and drives the second, which gives X. Both are long-channel devices, so the edge into each net's load lands near 5 to 20 ns at every corner without a current limiter, and every off device is at least 1.2 um long against leakage. The NMOS are longer than the PMOS to match rise and fall.
+
+The first cut had current-limited output stages (twelve devices a phase, 120 in all). They held the edges tighter but cost a third of the whole macro's device evaluations, and the chain bench ran at 26 us of simulated time a CPU minute. Two inverters a phase brought the macro to about 90 us a CPU minute.
+
+.. list-table:: alcove_drivers ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDDA, VSSA
+     - supply, ground
+   * - SA_I PA_I HA_I SB_I PB_I HB_I DS_I DP_I DR_I RST_I EN_I
+     - sequencer phases from the bridges, VDDD level
+   * - SA PA HA SB PB HB, each with _B
+     - DTLNA sample, precharge and hold phases and their complements
+   * - DS DP DR, each with _B
+     - downconverter series, parallel and reset phases and their complements
+   * - RST RST_B
+     - CTA1 reset and its complement
+   * - EN_A EN_A_B
+     - analog enable and its complement
+
+.. list-table:: Output stage and assumed load
+   :header-rows: 1
+
+   * - Nets
+     - Load (fF)
+     - PMOS W/L, NMOS W/L (um)
+   * - SA HA SB HB DP
+     - 150 to 200
+     - 1.68/1.2, 0.84/3
+   * - PA PB DS DR RST EN_A
+     - 50 to 100
+     - 0.84/1.2, 0.42/3
+   * - every _B net (first inverter)
+     - 30 to 50
+     - 0.84/2.5, 0.42/3.5
+
+M:1 downconverter
+-----------------
+
+alcove_downconv holds eight 125 fF units (cap_mim_m3_1, 7.75 um square). In the series phase (DS) they form one string from OUTP to OUTN. In the parallel phase (DP) the tops of C1 to C4 go to PCP, the tops of C5 to C8 go to PCN, and every bottom goes to VCM, so PCP and PCN sit at VCM +- (OUTP - OUTN)/8 and swing +-87.5 mV at full scale.
+
+The string alternates the two groups (C1 C5 C2 C6 C3 C7 C4 C8 from OUTP), and each pair shares its bottom plate (m1 to m4), so only five series switches remain. The P tops and the N tops sit, on average, at the same level in the string, which keeps the top-plate parasitics from giving a first-order gain error.
+
+The series string fixes only the sum of the eight drops. The split into a P group and an N group leaves their difference, which is the common mode of the two lines, free, so switch charge would add up from frame to frame. Every cap is therefore emptied (top to bottom) in a reset phase DR, two cycles before each series phase (frame cycles 1 and 9). DR is a sequencer output of its own.
+
+The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 1/0.15 (NMOS) and 2/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the gate still has about 0.9 MOhm. Into the 16 fF string and the 125 fF units that settles well inside the two cycles of DS, so the dead band of design review R7 costs no frames (frames_1pct stays at 1.4 in every corner). Larger gates were tried: W/L of 3/0.3 and 6/0.3 doubled the line error through their junctions and channel charge. After the parallel phase every plate sits within 0.35 to 0.6 V, so the parallel and reset switches are plain NMOS at L = 0.3 um.
+
+A first cut with bootstrapped series switches (130 devices, with a local delay line ordering the edges) gave a line error below 1% of full scale, but put up to 2.24 V across devices at ff_hot during switching, needed Gear integration, and made the macro about four times slower to simulate. It is recorded in the failure notes.
+
+Every plate carries an estimated wire load: each shared bottom pair 5 fF (metal3 over field with its routing) and each top 1 fF.
+
+.. list-table:: alcove_downconv ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDDA, VSSA
+     - supply, ground
+   * - VCM
+     - 0.45 V reference of the lines
+   * - OUTP, OUTN
+     - CTA1 outputs, sampled in DS
+   * - PCP, PCN
+     - precharge lines, driven in DP
+   * - DS, DS_B
+     - series phase and complement
+   * - DP
+     - parallel phase
+   * - DR
+     - reset phase
+
+The downconv testbench drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output), runs the phases through alcove_drivers, and loads each line with 100 fF through an NMOS, as the array does.
