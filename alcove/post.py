@@ -43,23 +43,25 @@ RIN_STOP_S = 390e-6
 RIN_WINDOW_FRAMES = 2
 
 
-def rin(folder):
-    wave = read_wrdata(folder / "rin_wave.txt",
-                       ["iin_p", "iin_n", "vsrc", "vpin", "vout", "pdda"])
+def rin_windows(wave, names):
+    """Window averages of the named waveforms and the frame charges of the input current."""
     t = wave["time"]
     # differential input current: half of what enters INP less what enters INN
     idiff = (wave["iin_p"] - wave["iin_n"]) / 2
     windows = {}
     for label, end in (("pos", RIN_STEP_S), ("neg", RIN_STOP_S)):
         start = end - RIN_WINDOW_FRAMES * FRAME_S
-        windows[label] = {
-            "q": frame_charges(t, idiff, start, FRAME_S, RIN_WINDOW_FRAMES),
-            "vpin": frame_averages(t, wave["vpin"], start, FRAME_S, RIN_WINDOW_FRAMES).mean(),
-            "vsrc": frame_averages(t, wave["vsrc"], start, FRAME_S, RIN_WINDOW_FRAMES).mean(),
-            "vout": frame_averages(t, wave["vout"], start, FRAME_S, RIN_WINDOW_FRAMES).mean(),
-            "power": frame_averages(t, wave["pdda"], start, FRAME_S, RIN_WINDOW_FRAMES).mean(),
-        }
-    pos, neg = windows["pos"], windows["neg"]
+        windows[label] = {"q": frame_charges(t, idiff, start, FRAME_S, RIN_WINDOW_FRAMES)}
+        for name in names:
+            windows[label][name] = frame_averages(t, wave[name], start, FRAME_S,
+                                                  RIN_WINDOW_FRAMES).mean()
+    return windows["pos"], windows["neg"]
+
+
+def rin(folder):
+    wave = read_wrdata(folder / "rin_wave.txt",
+                       ["iin_p", "iin_n", "vsrc", "vpin", "vout", "pdda"])
+    pos, neg = rin_windows(wave, ["vpin", "vsrc", "vout", "pdda"])
     resistance = rin_from_windows(pos["q"], neg["q"], pos["vpin"], neg["vpin"], FRAME_S)
     gain = (pos["vout"] - neg["vout"]) / (pos["vsrc"] - neg["vsrc"])
     if gain <= 0:
@@ -67,8 +69,15 @@ def rin(folder):
     return {
         "rin_mohm": resistance / 1e6,
         "dc_gain_db": 20 * math.log10(gain),
-        "power_uw": pos["power"] * 1e6,
+        "power_uw": pos["pdda"] * 1e6,
     }
+
+
+def rin_check(folder):
+    wave = read_wrdata(folder / "rin_wave.txt", ["iin_p", "iin_n", "vsrc", "vpin"])
+    pos, neg = rin_windows(wave, ["vpin"])
+    resistance = rin_from_windows(pos["q"], neg["q"], pos["vpin"], neg["vpin"], FRAME_S)
+    return {"rin_check_mohm": resistance / 1e6}
 
 
 # WAKE
@@ -107,7 +116,7 @@ def pdown(folder):
     return {"ipd_na": current * 1e9}
 
 
-BENCHES = {"chain": chain, "rin": rin, "wake": wake, "pdown": pdown}
+BENCHES = {"chain": chain, "rin": rin, "rin_check": rin_check, "wake": wake, "pdown": pdown}
 
 
 def main(argv):

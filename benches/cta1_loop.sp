@@ -1,14 +1,15 @@
 CTA1 loop stability, operating point, gain and settling with bias, power-down switches and loads
 
 * SUPPLY AND CONTROLS
+* RST as the sequencer gives it: high from EN through the 20 us bias wait and four more cycles.
 VDDA vdda 0 {vdd}
 VENB enbs 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 RENB enbs enb 1k
-VRST rsts 0 dc 0 pwl(0 0 12u 0 12.01u {vdd} 14.5u {vdd} 14.51u 0)
+VRST rsts 0 dc 0 pwl(0 0 1.01u 0 1.02u {vdd} 23.52u {vdd} 23.53u 0)
 RRST rsts rst 1k
-VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.01u 0 14.5u 0 14.51u {vdd})
+VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} 1.01u {vdd} 1.02u 0 23.52u 0 23.53u {vdd})
 RRSTB rstbs rstb 1k
-VHOLD holds 0 dc {vdd} pwl(0 0 12u 0 12.01u {vdd})
+VHOLD holds 0 dc {vdd} pwl(0 0 22u 0 22.01u {vdd})
 RHOLD holds hold 1k
 VVCM vcms 0 0.45
 RVCM vcms vcm 100
@@ -19,10 +20,10 @@ XB vddb vddc 0 rst vpb vnb vsu vgp vgn vcp vtl vcmr alcove_bias
 XDUT vddc 0 inp inn outp outn fbp fbn vcm rst rstb vgp vgn vcp vtl vcmr alcove_cta1
 
 * DTLNA STACK ON EACH INPUT PLATE
-* Three 2 pF stage caps in series behind the hold switch; a 0.245 V differential step at 20 us
+* Three 2 pF stage caps in series behind the hold switch; a 0.245 V differential step at 30 us
 * moves the plates 57% of the way.
-VDTP dtps 0 dc 0.45 pwl(0 0.45 20u 0.45 20.01u 0.5725)
-VDTN dtns 0 dc 0.45 pwl(0 0.45 20u 0.45 20.01u 0.3275)
+VDTP dtps 0 dc 0.45 pwl(0 0.45 30u 0.45 30.01u 0.5725)
+VDTN dtns 0 dc 0.45 pwl(0 0.45 30u 0.45 30.01u 0.3275)
 XSP1 dtps sp1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XSP2 sp1 sp2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XSP3 sp2 dtp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
@@ -35,6 +36,17 @@ CBP1 sp1 0 19f ; estimated wire load, bottom plates
 CBP2 sp2 0 19f ; estimated wire load, bottom plates
 CBN1 sn1 0 19f ; estimated wire load, bottom plates
 CBN2 sn2 0 19f ; estimated wire load, bottom plates
+
+* DC paths for the .ac operating point only: the stack nodes and the input plates have none
+* of their own. They tie to VCM, so the stack starts uncharged, and carry no current after.
+RDP1 sp1 vcm 1e15
+RDP2 sp2 vcm 1e15
+RDN1 sn1 vcm 1e15
+RDN2 sn2 vcm 1e15
+RDTP dtp vcm 1e15
+RDTN dtn vcm 1e15
+RDIP inp vcm 1e15
+RDIN inn vcm 1e15
 
 * OUTPUT LOADS
 * ADC sampling cap, downconverter series string (eight 125 fF) and its switch parasitics
@@ -74,20 +86,20 @@ LHPB xdut.gpb hpb 1T
 
 .control
 * WAKE, RESET, STEP
-tran 5n 30u
+tran 5n 40u
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 let vid = v(inp)-v(inn)
-meas tran ocm avg voc from=19u to=19.9u
-meas tran odiff0 avg vod from=19u to=19.9u
-meas tran odiff1 avg vod from=29u to=30u
-meas tran idiff0 avg vid from=19u to=19.9u
-meas tran idiff1 avg vid from=29u to=30u
-meas tran odiffs find vod at=23.11u
-meas tran idn avg @m.xdut.xmnia.msky130_fd_pr__nfet_01v8[id] from=19u to=19.9u
-meas tran idp avg @m.xdut.xmpia.msky130_fd_pr__pfet_01v8[id] from=19u to=19.9u
-meas tran idt avg @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id] from=19u to=19.9u
-meas tran idd avg i(vdda) from=19u to=19.9u
+meas tran ocm avg voc from=29u to=29.9u
+meas tran odiff0 avg vod from=29u to=29.9u
+meas tran odiff1 avg vod from=39u to=40u
+meas tran idiff0 avg vid from=29u to=29.9u
+meas tran idiff1 avg vid from=39u to=40u
+meas tran odiffs find vod at=33.11u
+meas tran idn avg @m.xdut.xmnia.msky130_fd_pr__nfet_01v8[id] from=29u to=29.9u
+meas tran idp avg @m.xdut.xmpia.msky130_fd_pr__pfet_01v8[id] from=29u to=29.9u
+meas tran idt avg @m.xdut.xmt.msky130_fd_pr__nfet_01v8[id] from=29u to=29.9u
+meas tran idd avg i(vdda) from=29u to=29.9u
 let gain = (odiff1-odiff0)/(idiff1-idiff0)
 let settle = 100*abs((odiffs-odiff1)/(odiff1-odiff0))
 let rst_mv = 1000*odiff0
@@ -109,15 +121,15 @@ echo "itail_na = $&itail_na"
 echo "idd_ua = $&idd_ua"
 
 * HOLD THE STATE AFTER RESET
-meas tran vddv find v(vdda) at=19.9u
+meas tran vddv find v(vdda) at=29.9u
 set vddval = $&vddv
-meas tran hfp find v(fbp) at=19.9u
-meas tran hfn find v(fbn) at=19.9u
-meas tran hcm find v(xdut.cms) at=19.9u
-meas tran hna find v(xdut.gna) at=19.9u
-meas tran hnb find v(xdut.gnb) at=19.9u
-meas tran hpa find v(xdut.gpa) at=19.9u
-meas tran hpb find v(xdut.gpb) at=19.9u
+meas tran hfp find v(fbp) at=29.9u
+meas tran hfn find v(fbn) at=29.9u
+meas tran hcm find v(xdut.cms) at=29.9u
+meas tran hna find v(xdut.gna) at=29.9u
+meas tran hnb find v(xdut.gnb) at=29.9u
+meas tran hpa find v(xdut.gpa) at=29.9u
+meas tran hpb find v(xdut.gpb) at=29.9u
 alter vhfp dc = $&hfp
 alter vhfn dc = $&hfn
 alter vhcm dc = $&hcm

@@ -21,8 +21,8 @@ Ven en_src 0 pwl(0 0 1u 0 1.005u {vddd})
 
 .control
 tran 50n 390u 0 100n
-let iin_p = -i(Vip)
-let iin_n = -i(Vin)
+let iin_p = i(Vip)
+let iin_n = i(Vin)
 let vsrc = v(src_p) - v(src_n)
 let vpin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

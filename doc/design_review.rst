@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - A 0.25 ms rin run left 2 to 7 fC a frame of settling in its windows against 1 to 5 fC of signal, so 90 MOhm read as 12 to 22 MOhm.
      - high
      - Each polarity settles before a 2-frame window (16 frames after the step) and the bench fails when the last two frame charges of a window differ by more than 0.1 fC.
-     - rin (its post-processing raises on an unsettled window); pytest case of a known current plus a decaying transient. The 50 MOhm resistor check at ss_cold is not built yet and is listed in signoff/pending.
+     - rin_check at every corner: the rin windows, time step and tolerances on a known 50 MOhm across the input (goal 45 to 55 MOhm); rin raises on an unsettled window; pytest cases of a known current plus a decaying transient. The check with the window moved by 3 frames has not been run.
    * - R4
      - M = 4 gave precharge lines of +-175 mV, and with the typical code at cap high R_in turned negative.
      - high
@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R7
      - At ss_cold a transmission gate at 1.0 V has both devices 0.2 V below threshold, so the downconverter lags by tens of frames for inputs of 7.5 to 17 mV.
      - medium
-     - Bootstrapped series switches on the CTA1 side of the downconverter.
-     - downconv at every corner with OUTP and OUTN over 0.45 to 1.15 V (err_1v0_pct)
+     - The dead band is real but narrow in resistance, not in conduction: a transmission gate of W/L 1/0.15 and 2/0.15 still has about 0.9 MOhm at its worst point (0.85 V, ss_cold), which settles the string within the two cycles of the series phase. A bootstrapped cut worked too but overstressed devices and cost four times the simulation time.
+     - downconv at every corner with OUTP and OUTN over 0.45 to 1.15 V, including 1.0 V (err_1v0_pct); goal frames_1pct at most 2
    * - D1
      - CTA1's gates are reset once and then float. At ff_hot a leakage of 0.1 pA on a 0.6 pF gate node moves it 170 mV in 1 s, so a reading of 1 s or longer loses bias, gain and the IRB loop's DC reference, while the longest transistor run is 1.1 ms.
      - high

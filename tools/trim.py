@@ -20,11 +20,13 @@ FIGURE = re.compile(r"\brin_mohm=(?P<value>[-+0-9.eE]+|-?inf)")
 
 
 def run_code(config, corner, code, out):
-    command = ["signoff", "sim", config, "rin", "--corner", corner,
+    command = ["signoff", "sim", config, "rin", "--corner", corner, "--samples", "0",
                "--at", f"trim_code={code}", "--out", str(out / f"code{code}")]
+    # A code past the null misses the rin row and signoff exits 1, but its
+    # figure is still the measurement; only a run with no figure has failed.
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     match = FIGURE.search(result.stdout)
-    if result.returncode != 0 or not match:
+    if not match:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         return code, None, " / ".join(tail)
     return code, float(match.group("value")), ""

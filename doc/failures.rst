@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each note gives what failed, the cause, and the fix. They are in the order they were met.
+
+DTLNA array and precharge
+-------------------------
+
+- **The plan's precharge sizes turned R_in negative at cap high.** With C_PC = i C_BP / (4.875 - i) (6, 17 and 40 fF) and the bank on C_PC3, a charge model of one path gave R_in of -170 to -1000 MOhm at cap high with the code chosen at typical, because the small MIM units move by +25% and -21% while the wiring does not. C_PC3 is now a fixed 266 fF, which gives nearly C_BP times the line step at any corner, and the bank sits on C_PC2; C_PC1 is left out.
+
+Bias and CTA1
+-------------
+
+- **Start-up never fired when the supply ramped with EN already high.** The start-up node VSU was coupled up with the supply. A 100 fF MIM capacitor now holds VSU low during the ramp.
+- **No operating point at ss_cold with zero supply.** nfet_01v8 at W = 0.42 um and L = 20 um has no valid model bin there. Long NMOS devices use W = 0.5 um, or two shorter devices in series.
+- **Power-down operating point failed at ss_cold.** PMOS bias lines clamped to VDDA forward-biased drain junctions into the floating n-wells. Every line and switched supply now clamps to VSSA.
+- **Output reset drained VCMR from 0.84 V to 0.53 V.** The outputs were switched straight onto the 50 nA VCMR line, which took the amplifier's current imbalance. The outputs are now shorted together and a reset-only amplifier sets their common mode on the tail gate.
+- **Gate levels 0.1 V off at the end of reset.** A 50 nA line needs about 20 us to charge the two gates it resets. The VGP and VGN branches run at 20 and 10 times the current during reset.
+- **NMOS gates dropped 30 mV at release.** The boost current switched off while the gate switches were still opening. It now ends through an RC of 300 kOhm and 0.3 pF.
+- **Tail node at the edge of saturation.** The NMOS input was too wide. It is now W = 8 um, L = 2 um, and the gate switches were halved to cut their charge injection.
+- **Reset common-mode loop rang at tt and did not settle at ss_cold within a 2.5 us reset.** More sense capacitance and a two-phase reset of the tail gate fixed tt and ff_hot. In the macro the sequencer holds RST through the whole 20 us bias wait as well as the 4 reset cycles, so the block is never asked to settle in 2.5 us.
+
+- **cta1_loop read a phase margin of 0 at every corner after its reset was lengthened to the sequencer's 22.5 us.** The .ac operating point had no DC path on the DTLNA stack nodes and the input plates. 1e15 Ohm resistors to VCM now give one. With the hold switch closed 0.5 us after the reset release, the outputs then went to the rail at tt and ss_cold; closed during reset, as in the first cut, the loop settles at every corner. The cause is not found and the case is listed in signoff/pending.
+
+Switch drivers and downconverter
+--------------------------------
+
+- **Driver edges of about 4 ns instead of 10 ns.** The first current limiters were too short. Longer limiters fixed it in the first cut; the present two-inverter drivers set the edge with long channels instead.
+- **Bootstrapped series switches drew their gate charge from floating string nodes.** The drops became uneven and the lines' common mode rose about 60 mV. The fix in the bootstrapped cut was to turn the inner bootstraps on while a reset held their nodes on VCM.
+- **Precharge lines carried their common mode from frame to frame with a gain of 1.** The series string fixes only the sum of the drops, so switch charge added up and the lines walked away (80 to 137 mV in three frames in the first transmission-gate cut). Every capacitor is now emptied in a reset phase (DR) two cycles before each series phase.
+- **Half-and-half grouping of the string gave a +1.8% line gain error from top-plate parasitics.** The string now alternates the P and N units, which also shares the bottom plates in pairs and leaves five series switches.
+- **The end switch at 1.15 V opened again at ss_cold in the bootstrapped cut.** Its PMOS gate node could not be pulled above VDDA - Vth and was kicked up. An extra NMOS fixed it there; the transmission-gate cut does not have this node.
+- **Trapezoidal integration rang on the bootstrap nodes at ss_cold and gave a 23% line error.** The bootstrapped cut needed Gear integration.
+- **The bootstrapped downconverter and current-limited drivers made the macro too slow to simulate.** With 250 devices between them the chain ran at 26 us of simulated time a CPU minute, so a 1.1 ms chain took 42 CPU minutes a corner; the bootstraps also put up to 2.24 V across devices at ff_hot during switching. Transmission gates of W/L 1/0.15 and 2/0.15 settle within the series phase at ss_cold over the whole 0.45 to 1.15 V span, and two-inverter drivers keep the edges near 5 to 20 ns. With 74 devices for both blocks the chain runs at about 167 us a CPU minute.
+- **Parallel switches could not clear a unit that started with a large charge.** From an arbitrary start (0.54 V on every unit) the tops sat near 1 V in the parallel phase, where a lone NMOS is off at ss_cold, and the line settled 19% low. The DR reset now empties every unit before each series phase, so after the first frame every plate is within 0.35 to 0.6 V.
+- **Larger transmission gates raised the line error.** W/L of 3/0.3 and 6/0.3 doubled the line error at tt and ff_hot through their junctions and channel charge. The gates went back to the smallest size that settles at ss_cold.
+
+Testbenches and simulation
+--------------------------
+
+- **The first rin runs read -32 MOhm at code 0 and -7.7 MOhm with no precharge at all.** The deck took the pin current as minus the ammeter source's branch current, but ngspice counts a source's current positive from its plus node through the source, which here is into the pin. The deck now takes i(Vip) as it is, and rin_check reads a known 50 MOhm through the same windows, so a swapped sign shows as -50 MOhm.
+- **The trim search failed every code past the null.** signoff exits 1 when the rin row is missed, and the search took that as a failed run. A code past the null is a valid measurement with a negative R_in; only a run that printed no figure counts as failed now.
+
+- **A 50 fF capacitor on the clock pin cost a third of the time steps.** The 1 kOhm source and 50 fF make a 50 ps corner at every edge, which the time-step control resolved at each of 32 edges a frame. The bridge behind the pin draws nothing, so the pin has its source resistance alone.

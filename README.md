@@ -1,0 +1,63 @@
+# alcove-frontend
+
+alcove-frontend is a SKY130 hard-macro sensor front end for a sensor-node MCU. It amplifies a microvolt differential signal from a high-impedance source by 31 dB from about 5 uW. A ping-pong pair of series-parallel switched-capacitor stages (the DTLNA) gives a passive gain of 7, and CTA1, an inverter-based capacitive amplifier, adds 5 and drives the outputs. The input-resistance-boosting (IRB) loop samples CTA1's output with an M:1 downconverter and presets the DTLNA's bottom plates from precharge capacitors, so the input supplies almost no charge. A SystemVerilog sequencer makes every phase from a 1.6 MHz clock and orders the wake-up.
+
+```
+         100k              DTLNA (alcove_array)                    CTA1 (alcove_cta1)
+INP ──/\/\──┬──► P path: stage A | stage B, 3 x 2 pF ──► XP ─┬─[split-gate inverter]─┬──► OUTP
+INN ──/\/\──┴──► N path: stage A | stage B           ──► XN ─┴─[  amplifier + CMFB ]─┴──► OUTN
+                 precharge C_PC2 (4-bit TRIM), C_PC3 ◄── PCP/PCN ◄── M:1 downconverter (alcove_downconv)
+CLK, EN ──► sequencer (rtl/alcove_seq.sv in d_cosim) ──► alcove_drivers ──► every switch
+alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw: headers and clamps
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Dir | Level | Function |
+|---|---|---|---|
+| INP, INN | in | VCM +- 20 mV | Differential input, full scale 40 mVpp |
+| VCM | in | 0.45 V | Input common mode; reference of the precharge lines and of CTA1's input plates |
+| OUTP, OUTN | out | about 0.85 V +- 0.35 V | CTA1 outputs, each for a 1 pF load |
+| CLK | in | VDDD | 1.6 MHz |
+| EN | in | VDDD | High wakes the macro; low resets the sequencer and powers down |
+| TRIM0 to TRIM3 | in | VDDD | Static precharge code; 0 is untrimmed |
+| READY | out | VDDD | High once the wake-up ends, 136 cycles (85 us) after EN is synchronised |
+| VDDA, VSSA | supply | 1.62 to 1.98 V | Analog blocks and switch drivers |
+| VDDD, VSSD | supply | VDDA +- 0.1 V | Sequencer |
+
+## Using it
+
+The project needs ngspice 45, Verilator 5 (with g++ and make), Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machines. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+```
+make sim     # builds the sequencer library, then the chain and rin benches at tt
+make test    # pytest, then signoff run signoff/alcove.toml (every bench at tt, ss_cold and ff_hot)
+make trim    # trim search at tt: one rin run a code, writes circuits/trim_code.inc and doc/trim_search.csv
+```
+
+`.ci/run` installs what it needs, builds everything from source, runs `make test` and prints signoff/pending.
+
+Block notes are in doc/blocks, the review of the plan in doc/design_review.rst and the design failures met so far in doc/failures.rst.
+
+## Trim
+
+The code is chosen at typical by `make trim` as the last code before the input current changes sign, less four codes. The guard comes from a charge model of the precharge, which keeps R_in above 40 MOhm at both MIM corners with it (see doc/blocks/array.rst). The search of 2026-12-20 (doc/trim_search.csv, schematic, tt) found the sign change between codes 5 and 6, so the committed code is 1.
+
+| Code | R_in at tt (MOhm, schematic) |
+|---|---|
+| 0 (untrimmed) | 32.3 |
+| 1 (committed) | 48.5 |
+| 5 | 468 |
+| 6 | -2405 |
+
+## Simulation cost
+
+CPU_TABLE
+
+## Open items
+
+signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's testbench and flow, the drawn array and its configuration of kind analog, the four planted faults and the datasheet.
