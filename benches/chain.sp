@@ -20,6 +20,5 @@ tran 50n 1.1m 0 200n
 let vin = v(src_p) - v(src_n)
 let vout = v(outp) - v(outn)
 wrdata chain_wave.txt vin vout
-rusage totcputime
 .endc
 .end

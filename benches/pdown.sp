@@ -15,6 +15,5 @@ Ven en_src 0 0
 tran 20n 40u 0 100n
 let idda = -i(Vdda)
 wrdata pdown_wave.txt idda
-rusage totcputime
 .endc
 .end

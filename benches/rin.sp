@@ -28,6 +28,5 @@ let vpin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let pdda = -i(Vdda) * v(vdda)
 wrdata rin_wave.txt iin_p iin_n vsrc vpin vout pdda
-rusage totcputime
 .endc
 .end

@@ -18,6 +18,5 @@ Ven en_src 0 pwl(0 0 10u 0 10.005u {vddd} 300u {vddd} 300.005u 0 310u 0 310.005u
 tran 50n 560u 0 200n
 let vout = v(outp) - v(outn)
 wrdata wake_wave.txt vout
-rusage totcputime
 .endc
 .end

@@ -15,13 +15,13 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R1
      - At tt and +-5 mV with C_BP = 40 fF, a bottom plate preset to its hold voltage returns its charge to the opposite pin when sampling resumes, so exact precharge leaves R_in at 1/(12 C_BP f_s) = 21 MOhm and the null of input current lies near 1.3 times the exact charge.
      - high
-     - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code before the current changes sign, less a guard of four codes that the charge model of the precharge sets.
-     - trim search at tt (``make trim``, doc/trim_search.csv); rin at tt, ss_cold and ff_hot with the committed code
+     - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code before the current changes sign, less a guard. The charge model asked for four codes; with four, R_in at ss_cold came out at -131 MOhm, so the guard is five codes.
+     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 5 and 6, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt)
    * - R2
      - +5 mV through 100 kOhm a side at tt: with Cin = 1 pF each hand-over moved CTA1's input 40% of the way and 1% was reached 124 us after EN (151 to 171 us after a reading at -20 mV).
      - high
      - Cin = 0.5 pF and Cf = 100 fF, both stages sample through the bias wait, CTA1 reset for 4 cycles after it, sampling 6 cycles and holds 5.
-     - wake at every corner, with its second case after a reading at -20 mV
+     - wake at every corner with 100 kOhm a side, with its second case after a reading at -20 mV (80 us at tt)
    * - R3
      - A 0.25 ms rin run left 2 to 7 fC a frame of settling in its windows against 1 to 5 fC of signal, so 90 MOhm read as 12 to 22 MOhm.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - A trim search of full rin transients in one process, and a circuit fault rerunning the chain, took the CPU budget from 7 ms to 13.5 ms of chain time.
      - medium
      - Trim is a make target with one run a code in parallel and a committed result; every run is counted.
-     - CPU time of each bench at tt in README; CI wall time in README
+     - CPU time of each bench at tt and the CI wall time, both in README (the chain runs at about 170 us of simulated time a CPU minute)
    * - R6
      - pfet_01v8 |Vth| of 1.15 V and nfet_01v8 Vth of 0.65 V at ss_cold do not fit on one gate node at 1.62 V, so a shared gate reset to 0.8 V leaves the PMOS far below threshold.
      - high
      - Split-gate current-reuse inverter with each gate driven through its own half of Cin and Cf and reset to its own replica level; one diode a branch in the bias.
-     - cta1_loop at ss_cold, which prints each input device's current (id_mn_na, id_mp_na) against its 1 uA share
+     - cta1_loop at ss_cold, which prints each input device's current against its 1 uA share (775 nA each, from the sequencer's 22.5 us reset); chain and rin at ss_cold
    * - R7
      - At ss_cold a transmission gate at 1.0 V has both devices 0.2 V below threshold, so the downconverter lags by tens of frames for inputs of 7.5 to 17 mV.
      - medium

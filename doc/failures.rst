@@ -8,6 +8,8 @@ DTLNA array and precharge
 
 - **The plan's precharge sizes turned R_in negative at cap high.** With C_PC = i C_BP / (4.875 - i) (6, 17 and 40 fF) and the bank on C_PC3, a charge model of one path gave R_in of -170 to -1000 MOhm at cap high with the code chosen at typical, because the small MIM units move by +25% and -21% while the wiring does not. C_PC3 is now a fixed 266 fF, which gives nearly C_BP times the line step at any corner, and the bank sits on C_PC2; C_PC1 is left out.
 
+- **R_in of -131 MOhm at ss_cold with the code chosen at typical.** With the charge model's guard of four codes (code 1), R_in was 48.5 MOhm at tt and 38.6 MOhm at ff_hot but negative at ss_cold: there the null moved about 2.7 codes toward over-compensation, against one code in the model. The guard is now five codes, which gives code 0 and 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot. The margin at ff_hot is thin, and a design whose null moves less between corners is still to be found.
+
 Bias and CTA1
 -------------
 

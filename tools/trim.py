@@ -1,8 +1,10 @@
 """Trim search: one rin transient a candidate code, in parallel, then the code.
 
 The chosen code is the last before the differential input current changes
-sign, less GUARD_CODES. The guard comes from the charge model of the
-precharge, which keeps R_in above 40 MOhm at both MIM corners with it.
+sign, less GUARD_CODES. The charge model of the precharge asked for four codes
+to keep R_in above 40 MOhm at both MIM corners, but the transistor runs moved
+the null about 2.7 codes (at the typical step size) toward over-compensation
+at ss_cold and half a code the other way at ff_hot, so the guard is five.
 """
 import argparse
 import concurrent.futures
@@ -13,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
-GUARD_CODES = 4
+GUARD_CODES = 5
 CODE_FILE = ROOT / "circuits" / "trim_code.inc"
 RESULT_FILE = ROOT / "doc" / "trim_search.csv"
 FIGURE = re.compile(r"\brin_mohm=(?P<value>[-+0-9.eE]+|-?inf)")

@@ -15,7 +15,7 @@ Before each hold the precharge capacitors share their charge with the bottom pla
 - C_PC3 is two 8 um units (about 266 fF). It is far larger than the bottom plate, so the charge it gives is close to C_BP times the line step and hardly moves with the MIM corner.
 - C_PC2 is the binary trim bank: units of 1.58, 2.3, 3.31 and 4.75 um (about 6, 12, 24 and 48 fF), each behind an NMOS on its TRIM pin. Near the null one code moves the restored charge by about 3%.
 
-The first sizing followed the plan's C_PC = i C_BP / (4.875 - i) with the bank on C_PC3 (6, 17 and 40 fF). A charge model of one path (ideal switches, the loaded line, the MIM corner as density and edge growth) showed that with the code chosen at typical R_in turned negative at cap high: small units move by +25% and -21% while the wiring does not, and the trimmed capacitor carried most of the restored charge. The same model with the present split keeps R_in above 40 MOhm at both cap corners for an assumed C_BP of 20, 25 and 30 fF when the code is four below the last code before the current changes sign. That guard is what the trim search uses.
+The first sizing followed the plan's C_PC = i C_BP / (4.875 - i) with the bank on C_PC3 (6, 17 and 40 fF). A charge model of one path (ideal switches, the loaded line, the MIM corner as density and edge growth), run while sizing and not kept in the project, showed that with the code chosen at typical R_in turned negative at cap high: small units move by +25% and -21% while the wiring does not, and the trimmed capacitor carried most of the restored charge. The same model with the present split keeps R_in above 40 MOhm at both cap corners for an assumed C_BP of 20, 25 and 30 fF when the code is four below the last code before the current changes sign. The transistor runs moved further: with four codes of guard R_in was 48.5 MOhm at tt, 38.6 MOhm at ff_hot and -131 MOhm at ss_cold. The trim search therefore keeps five codes of guard.
 
 The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 fF, far above the 6 to 60 fF that the bank and the small plates need, so only C_PC3 is built from such units.
 

@@ -45,14 +45,16 @@ Block notes are in doc/blocks, the review of the plan in doc/design_review.rst a
 
 ## Trim
 
-The code is chosen at typical by `make trim` as the last code before the input current changes sign, less four codes. The guard comes from a charge model of the precharge, which keeps R_in above 40 MOhm at both MIM corners with it (see doc/blocks/array.rst). The search of 2026-12-20 (doc/trim_search.csv, schematic, tt) found the sign change between codes 5 and 6, so the committed code is 1.
+The code is chosen at typical by `make trim` as the last code before the input current changes sign, less five codes. The search of 2026-12-20 (doc/trim_search.csv, schematic, tt) found the sign change between codes 5 and 6, inside the bank, so the committed code is 0 and the committed and untrimmed R_in at tt are the same, 32.3 MOhm. A guard of four codes (code 1, 48.5 MOhm at tt) left R_in at -131 MOhm at ss_cold; see doc/failures.rst.
 
 | Code | R_in at tt (MOhm, schematic) |
 |---|---|
-| 0 (untrimmed) | 32.3 |
-| 1 (committed) | 48.5 |
+| 0 (untrimmed, committed) | 32.3 |
+| 1 | 48.5 |
+| 3 | 115 |
 | 5 | 468 |
 | 6 | -2405 |
+| 15 | -79.5 |
 
 ## Simulation cost
 
