@@ -32,8 +32,9 @@ CW_T8 t8 VSSA 1f
 
 * SERIES SWITCHES
 * String nodes span 0.45 to 1.15 V. Both devices of a gate are weakest near
-* 0.85 V at ss_cold, where W/L of 13 and 27 still give about 470 kOhm; into
+* 0.85 V at ss_cold, where W/L of 6.7 and 13 still give about 0.9 MOhm; into
 * the 16 fF string and 125 fF units that settles well inside the two cycles.
+* Larger gates raised the line error through their junctions and channel charge.
 XMS0N OUTP DS t1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS0P OUTP DS_B t1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1N t5 DS t2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,7 +13,27 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor simulation of the schematic (SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet) in `signoff run signoff/alcove.toml` of the CI run on commit "Guard the trim by five codes" (2026-12-20), with the committed trim code 0 where a row uses it. The model rows are not measured yet.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 31.02 | 31.05 | 31.04 |
+| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 31.05 | 31.08 | 31.06 |
+| rin: input resistance, committed code (MOhm) | at least 20 | 32.3 | 148.6 | 28.9 |
+| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 31.2 to 32.3 | | |
+| rin_stretch (MOhm, stretch) | at least 100 | 32.3 (missed) | | |
+| wake: EN to output within 1% (us) | at most 100 | 80 | 100 | 80 |
+| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.24 | | |
+| pdown: power-down analog current (nA) | at most 100 | | | 0.14 |
+| cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 |
+| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.4 | 85.3 | 85.6 |
+| bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 |
+| downconv_settle: precharge lines within 1% (frames) | at most 2 | 1.44 | 1.44 | 1.44 |
+| drivers_leak: drivers with every phase low (nA) | at most 40 | 0.043 | 0.036 | 0.079 |
+| dr, thd, nef_stretch, model_gain (model) | | not measured | | |
+| seq_bench, seq_reset, seq_slack, seq_route | | not measured | | |
+
+The wake figure is read from 10 us frame averages, so its resolution is 10 us; at ss_cold it meets the limit with no margin. The bias draws 0.51 uA and CTA1 1.86 uA at tt (cta1_loop and bias_start); the rest of the 5.24 uW is the switch drivers and the switched capacitance.
 
 ## Ports
 
@@ -58,7 +78,21 @@ The code is chosen at typical by `make trim` as the last code before the input c
 
 ## Simulation cost
 
-CPU_TABLE
+User CPU time of `signoff sim signoff/alcove.toml BENCH --corner tt` on this machine on 2026-12-20, one ngspice thread a run, including about 2 s of model loading (pdown at ff_hot, its only corner).
+
+| Bench | Simulated time | CPU (s) |
+|---|---|---|
+| chain | 1.1 ms | 448, so 147 us of chain time a CPU minute |
+| rin | 0.39 ms | 341 |
+| wake | 0.56 ms | 282 |
+| pdown | 40 us | 12 |
+| cta1_loop | 40 us and two .ac sweeps | 8.5 |
+| bias_start | 60 us, two cases | 53 |
+| downconv | 31 us, five cases | 146 |
+| drivers | 40 us | 9.3 |
+| rin_check | 0.39 ms, a resistor | 2.1 |
+
+The whole `.ci/run` took CI_WALL on 8 cores, of which signoff took most; rin runs six times at tt (the row and five mismatch samples).
 
 ## Open items
 
