@@ -1,5 +1,3 @@
-* alcove-frontend macro: blocks, sequencer and the nets between them
-
 * SEQUENCER BRIDGES
 .model alcove_seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model alcove_seq_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n)

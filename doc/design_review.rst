@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - A trim search of full rin transients in one process, and a circuit fault rerunning the chain, took the CPU budget from 7 ms to 13.5 ms of chain time.
      - medium
      - Trim is a make target with one run a code in parallel and a committed result; every run is counted.
-     - CPU time of each bench at tt and the CI wall time, both in README (the chain runs at about 170 us of simulated time a CPU minute)
+     - CPU time of each bench at tt and the CI wall time, both in README (the chain runs at about 147 us of simulated time a CPU minute)
    * - R6
      - pfet_01v8 |Vth| of 1.15 V and nfet_01v8 Vth of 0.65 V at ss_cold do not fit on one gate node at 1.62 V, so a shared gate reset to 0.8 V leaves the PMOS far below threshold.
      - high

@@ -33,7 +33,7 @@ Switch drivers and downconverter
 - **Half-and-half grouping of the string gave a +1.8% line gain error from top-plate parasitics.** The string now alternates the P and N units, which also shares the bottom plates in pairs and leaves five series switches.
 - **The end switch at 1.15 V opened again at ss_cold in the bootstrapped cut.** Its PMOS gate node could not be pulled above VDDA - Vth and was kicked up. An extra NMOS fixed it there; the transmission-gate cut does not have this node.
 - **Trapezoidal integration rang on the bootstrap nodes at ss_cold and gave a 23% line error.** The bootstrapped cut needed Gear integration.
-- **The bootstrapped downconverter and current-limited drivers made the macro too slow to simulate.** With 250 devices between them the chain ran at 26 us of simulated time a CPU minute, so a 1.1 ms chain took 42 CPU minutes a corner; the bootstraps also put up to 2.24 V across devices at ff_hot during switching. Transmission gates of W/L 1/0.15 and 2/0.15 settle within the series phase at ss_cold over the whole 0.45 to 1.15 V span, and two-inverter drivers keep the edges near 5 to 20 ns. With 74 devices for both blocks the chain runs at about 167 us a CPU minute.
+- **The bootstrapped downconverter and current-limited drivers made the macro too slow to simulate.** With 250 devices between them the chain ran at 26 us of simulated time a CPU minute, so a 1.1 ms chain took 42 CPU minutes a corner; the bootstraps also put up to 2.24 V across devices at ff_hot during switching. Transmission gates of W/L 1/0.15 and 2/0.15 settle within the series phase at ss_cold over the whole 0.45 to 1.15 V span, and two-inverter drivers keep the edges near 5 to 20 ns. With 74 devices for both blocks the chain runs at about 147 us a CPU minute.
 - **Parallel switches could not clear a unit that started with a large charge.** From an arbitrary start (0.54 V on every unit) the tops sat near 1 V in the parallel phase, where a lone NMOS is off at ss_cold, and the line settled 19% low. The DR reset now empties every unit before each series phase, so after the first frame every plate is within 0.35 to 0.6 V.
 - **Larger transmission gates raised the line error.** W/L of 3/0.3 and 6/0.3 doubled the line error at tt and ff_hot through their junctions and channel charge. The gates went back to the smallest size that settles at ss_cold.
 

@@ -6,7 +6,7 @@ Switch drivers
 
 alcove_drivers turns each sequencer phase into a true and a complementary VDDA-level net with two inverters. The first gives X_B and drives the second, which gives X. Both are long-channel devices, so the edge into each net's load lands near 5 to 20 ns at every corner without a current limiter, and every off device is at least 1.2 um long against leakage. The NMOS are longer than the PMOS to match rise and fall.
 
-The first cut had current-limited output stages (twelve devices a phase, 120 in all). They held the edges tighter but cost a third of the whole macro's device evaluations, and the chain bench ran at 26 us of simulated time a CPU minute. Two inverters a phase brought the macro to about 90 us a CPU minute.
+The first cut had current-limited output stages (twelve devices a phase, 120 in all). They held the edges tighter but cost a third of the whole macro's device evaluations, and the chain bench ran at 26 us of simulated time a CPU minute. Two inverters a phase, with the smaller downconverter, brought it to about 147 us a CPU minute.
 
 .. list-table:: alcove_drivers ports
    :header-rows: 1

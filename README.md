@@ -92,7 +92,7 @@ User CPU time of `signoff sim signoff/alcove.toml BENCH --corner tt` on this mac
 | drivers | 40 us | 9.3 |
 | rin_check | 0.39 ms, a resistor | 2.1 |
 
-The whole `.ci/run` took 727 s on 8 cores in a clean clone on 2026-12-20, of which signoff took most; rin runs six times at tt (the row and five mismatch samples).
+The whole `.ci/run` took 12 to 16 minutes on 8 cores (727 s and 925 s in two runs in clean clones on 2026-12-20), of which signoff took most; rin runs six times at tt (the row and five mismatch samples).
 
 ## Open items
 
