@@ -9,9 +9,10 @@ include mk/cosim.mk
 all: cosim
 
 # MAIN JOB AT TYPICAL
+# The mismatch samples of rin belong to the full run (make test).
 sim: cosim
 	signoff sim $(CONFIG) chain --corner $(CORNER)
-	signoff sim $(CONFIG) rin --corner $(CORNER)
+	signoff sim $(CONFIG) rin --corner $(CORNER) --samples 0
 
 # TESTS
 test: pytest signoff

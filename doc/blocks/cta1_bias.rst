@@ -99,7 +99,7 @@ Two PMOS headers (L = 0.5 um) feed VDDB and VDDC, with their gates on EN_A_B. In
 Results
 -------
 
-Schematic runs with ``signoff sim`` on a development configuration. cta1_loop wakes the blocks at 1 us, resets CTA1 from 12 to 14.5 us and applies a 0.245 V differential step behind the DTLNA stacks at 20 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 19.9 us.
+The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run of 2026-12-20 (schematic). The bench wakes the blocks at 1 us and holds RST from EN for 22.5 us, as the sequencer does; the DTLNA hold closes at 22 us, still inside reset, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
 
 .. list-table:: cta1_loop
    :header-rows: 1
@@ -110,32 +110,34 @@ Schematic runs with ``signoff sim`` on a development configuration. cta1_loop wa
      - ff_hot
    * - pm_deg
      - 88.4
-     - 88.6 (wrong operating point)
+     - 88.2
      - 88.6
    * - cm_pm_deg
-     - 85.0
-     - 84.4 (wrong operating point)
+     - 85.4
+     - 85.3
      - 85.6
    * - loop gain at 1 kHz
-     - 680 to 800
-     - 309 to 385
-     - 555 to 634
+     - 685 to 803
+     - 380 to 440
+     - 545 to 624
    * - closed-loop gain
-     - 4.991
-     - 3.85
+     - 4.992
+     - 4.985
      - 4.989
    * - output common mode after reset (V)
-     - 0.859
-     - 1.354
-     - 0.841
+     - 0.853
+     - 0.875
+     - 0.842
    * - settling error 3.1 us after the step (%)
-     - 0.005
-     - 0.26
-     - 0.006
+     - 0.002
+     - 0.002
+     - 0.002
    * - id_mn_na, id_mp_na
-     - 926, 926
-     - 227, 227
-     - 1342, 1342
+     - 1061, 1061
+     - 775, 775
+     - 1344, 1344
+
+The bias_start figures below are from the same CI run for start_us, and from development runs for the rest.
 
 .. list-table:: bias_start
    :header-rows: 1
@@ -170,7 +172,8 @@ At tt the CTA1 draws 1.86 uA after reset and the bias 0.51 uA. The power-down cu
 Open issues
 -----------
 
-- At ss_cold the reset does not settle within 2.5 us. The PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and then slewing CMS with the 0.3 uA amplifier takes longer than the reset. The outputs end at 1.35 V after release, the input devices carry 23% of their share, and gain and settling fail there. A reset held from EN to the end of the bias wait would remove the slewing from the 2.5 us window.
+- A reset of 2.5 us alone did not settle at ss_cold: the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from EN through the bias wait (22.5 us), which settles at every corner.
+- With the DTLNA hold closed 0.5 us after the reset release instead of during reset, the cta1_loop outputs went to the rail at tt and ss_cold. The cause is not found; the whole-macro benches, whose first hold comes 3.75 us after the release, wake normally.
 - The reset common-mode loop rings at tt during reset, though it has settled by release.
 - The bias draws 0.51 uA at tt, slightly above its 0.5 uA budget.
 - The gate levels come from replicas, so device mismatch appears as a differential output offset after reset. No mismatch run has been made yet.

@@ -13,7 +13,7 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from transistor simulation of the schematic (SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet) in `signoff run signoff/alcove.toml` of the CI run on commit "Guard the trim by five codes" (2026-12-20), with the committed trim code 0 where a row uses it. The model rows are not measured yet.
+Every figure below is from transistor simulation of the schematic (SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet) in `signoff run signoff/alcove.toml` of the clean-clone CI run on commit "Correct the CPU figures in the notes and drop the top netlist's header" (2026-12-20), with the committed trim code 0 where a row uses it. The model rows are not measured yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The wake figure is read from 10 us frame averages, so its resolution is 10 us; a
 |---|---|---|---|
 | INP, INN | in | VCM +- 20 mV | Differential input, full scale 40 mVpp |
 | VCM | in | 0.45 V | Input common mode; reference of the precharge lines and of CTA1's input plates |
-| OUTP, OUTN | out | about 0.85 V +- 0.35 V | CTA1 outputs, each for a 1 pF load |
+| OUTP, OUTN | out | common mode 0.84 to 0.95 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load |
 | CLK | in | VDDD | 1.6 MHz |
 | EN | in | VDDD | High wakes the macro; low resets the sequencer and powers down |
 | TRIM0 to TRIM3 | in | VDDD | Static precharge code; 0 is untrimmed |
