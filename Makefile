@@ -1,5 +1,6 @@
 PYTHON  ?= python3
 CONFIG  := signoff/alcove.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
 include mk/cosim.mk
@@ -20,8 +21,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, each to its own verdict
 signoff: cosim
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # TRIM SEARCH
 # One rin transient a code at typical, in parallel; writes circuits/trim_code.inc.
