@@ -5,7 +5,7 @@ CORNER  ?= tt
 
 include mk/cosim.mk
 
-.PHONY: all sim test pytest signoff trim pending clean
+.PHONY: all sim test pytest signoff trim crossings pending clean
 
 all: cosim
 
@@ -29,6 +29,12 @@ signoff: cosim
 # One rin transient a code at typical, in parallel; writes circuits/trim_code.inc.
 trim: cosim
 	$(PYTHON) tools/trim.py --config $(CONFIG) --corner tt
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing, and the mismatch runs;
+# writes doc/crossings.rst, failures included.
+crossings: cosim
+	$(PYTHON) tools/crossings.py
 
 pending:
 	@cat signoff/pending

@@ -172,6 +172,64 @@ def gain_db(t, vin_diff, vout_diff, freq, t_start, periods):
     return 20 * math.log10(amplitude_out / amplitude_in)
 
 
+# VALID WINDOW
+
+def falling_edges(t, y, threshold):
+    """Times at which y falls through threshold, interpolated between points."""
+    t, y = _check_record(t, y)
+    above = y > threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
+    return t0 + (y0 - threshold) * (t1 - t0) / (y0 - y1)
+
+
+def rising_edges(t, y, threshold):
+    """Times at which y rises through threshold."""
+    t, y = _check_record(t, y)
+    return falling_edges(t, -y, -threshold)
+
+
+def valid_instants(t, holds, threshold, lead):
+    """Reading instants, lead before the end of every hold phase of every signal in holds, in order."""
+    if lead < 0:
+        raise ValueError("lead must not be negative")
+    ends = np.sort(np.concatenate([falling_edges(t, hold, threshold) for hold in holds]))
+    if len(ends) == 0:
+        raise ValueError("no hold phase ends in the record")
+    return ends - lead
+
+
+def values_at(t, y, instants):
+    """y interpolated at each instant, which must lie within the record."""
+    t, y = _check_record(t, y)
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) and (instants.min() < t[0] or instants.max() > t[-1]):
+        raise ValueError("an instant lies beyond the record")
+    return np.interp(instants, t, y)
+
+
+def window_ripple(t, y, ends, length):
+    """Largest departure of y over [end - length, end] from y(end), as a share of |y(end)|.
+
+    The worst over every window is returned.
+    """
+    t, y = _check_record(t, y)
+    ends = np.asarray(ends, dtype=float)
+    if len(ends) == 0:
+        raise ValueError("no window")
+    if length <= 0:
+        raise ValueError("length must be positive")
+    worst_share = 0.0
+    for end in ends:
+        _check_window(t, end - length, end)
+        grid, values = _on_grid(t, y, [end - length, end])
+        final = values[-1]
+        if final == 0:
+            raise ValueError(f"the value at {end:.6g} s is zero, so no relative ripple")
+        worst_share = max(worst_share, np.max(np.abs(values - final)) / abs(final))
+    return worst_share
+
+
 # SETTLING
 
 def settling_time(t_ends, values, final, tol=0.01):

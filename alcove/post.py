@@ -10,10 +10,25 @@ from pathlib import Path
 
 import numpy as np
 
-from alcove.measure import (frame_averages, frame_charges, gain_db, read_wrdata,
-                            rin_from_windows, settling_time, worst)
+from alcove.measure import (frame_averages, frame_charges, read_wrdata,
+                            rin_from_windows, rising_edges, settling_time, valid_instants,
+                            sine_fit, values_at, window_ripple, worst)
 
 FRAME_S = 10e-6
+
+# VALID WINDOW
+# The last clock cycle of every hold. Figures are read at its end, 50 ns
+# before the hold phase falls through half of VDDA.
+CYCLE_S = 625e-9
+VALID_LEAD_S = 50e-9
+PHASE_THRESHOLD_V = 0.8
+
+
+def valid_readings(wave, name):
+    """Instants and values of wave[name] at the end of every valid window."""
+    instants = valid_instants(wave["time"], [wave["hold_a"], wave["hold_b"]],
+                              PHASE_THRESHOLD_V, VALID_LEAD_S)
+    return instants, values_at(wave["time"], wave[name], instants)
 
 
 def run_folder():
@@ -30,10 +45,15 @@ CHAIN_FIT_PERIODS = 1
 
 
 def chain(folder):
-    wave = read_wrdata(folder / "chain_wave.txt", ["vin", "vout"])
-    gain = gain_db(wave["time"], wave["vin"], wave["vout"],
-                   CHAIN_TONE_HZ, CHAIN_FIT_START_S, CHAIN_FIT_PERIODS)
-    return {"gain_db": gain}
+    wave = read_wrdata(folder / "chain_wave.txt", ["vin", "vout", "hold_a", "hold_b"])
+    instants, vout = valid_readings(wave, "vout")
+    amplitude_in = sine_fit(wave["time"], wave["vin"], CHAIN_TONE_HZ, CHAIN_FIT_START_S,
+                            CHAIN_FIT_PERIODS)[0]
+    amplitude_out = sine_fit(instants, vout, CHAIN_TONE_HZ, CHAIN_FIT_START_S,
+                             CHAIN_FIT_PERIODS)[0]
+    if amplitude_in == 0 or amplitude_out == 0:
+        raise SystemExit("zero amplitude, so no gain")
+    return {"gain_db": 20 * math.log10(amplitude_out / amplitude_in)}
 
 
 # RIN
@@ -51,7 +71,8 @@ def rin_windows(wave, names):
     windows = {}
     for label, end in (("pos", RIN_STEP_S), ("neg", RIN_STOP_S)):
         start = end - RIN_WINDOW_FRAMES * FRAME_S
-        windows[label] = {"q": frame_charges(t, idiff, start, FRAME_S, RIN_WINDOW_FRAMES)}
+        windows[label] = {"q": frame_charges(t, idiff, start, FRAME_S, RIN_WINDOW_FRAMES),
+                          "start": start, "end": end}
         for name in names:
             windows[label][name] = frame_averages(t, wave[name], start, FRAME_S,
                                                   RIN_WINDOW_FRAMES).mean()
@@ -60,16 +81,30 @@ def rin_windows(wave, names):
 
 def rin(folder):
     wave = read_wrdata(folder / "rin_wave.txt",
-                       ["iin_p", "iin_n", "vsrc", "vpin", "vout", "pdda"])
-    pos, neg = rin_windows(wave, ["vpin", "vsrc", "vout", "pdda"])
+                       ["iin_p", "iin_n", "vsrc", "vpin", "vout", "pdda", "hold_a", "hold_b"])
+    pos, neg = rin_windows(wave, ["vpin", "vsrc", "pdda"])
     resistance = rin_from_windows(pos["q"], neg["q"], pos["vpin"], neg["vpin"], FRAME_S)
-    gain = (pos["vout"] - neg["vout"]) / (pos["vsrc"] - neg["vsrc"])
+
+    # output at the valid instants inside each window
+    instants, vout = valid_readings(wave, "vout")
+    readings = {}
+    for label, window in (("pos", pos), ("neg", neg)):
+        inside = (instants > window["start"]) & (instants < window["end"])
+        if inside.sum() < 2 * RIN_WINDOW_FRAMES:
+            raise SystemExit(f"{inside.sum()} valid windows in the {label} window, "
+                             f"{2 * RIN_WINDOW_FRAMES} expected")
+        readings[label] = instants[inside], vout[inside]
+    gain = ((readings["pos"][1].mean() - readings["neg"][1].mean())
+            / (pos["vsrc"] - neg["vsrc"]))
     if gain <= 0:
         raise SystemExit(f"DC gain {gain:.4g} is not positive: output does not follow the input")
+    ripple = max(window_ripple(wave["time"], wave["vout"], readings[label][0],
+                               CYCLE_S - VALID_LEAD_S) for label in readings)
     return {
         "rin_mohm": resistance / 1e6,
         "dc_gain_db": 20 * math.log10(gain),
         "power_uw": pos["pdda"] * 1e6,
+        "ripple_pct": ripple * 100,
     }
 
 
@@ -81,26 +116,42 @@ def rin_check(folder):
 
 
 # WAKE
-WAKE_CASES = (("first", 10e-6, 200e-6), ("second", 310e-6, 560e-6))
+# First case: supplies ramped over 100 us with EN low, EN rising at 110 us.
+# Second case: EN again at 310 us after a reading at -20 mV.
+WAKE_CASES = (("ramp", 110e-6, 250e-6), ("after_reading", 310e-6, 560e-6))
 WAKE_FINAL_FRAMES = 2
 WAKE_TOL = 0.01
 
 
 def wake(folder):
-    wave = read_wrdata(folder / "wake_wave.txt", ["vout"])
-    t, vout = wave["time"], wave["vout"]
-    last_end = WAKE_CASES[-1][2]
-    final = frame_averages(t, vout, last_end - WAKE_FINAL_FRAMES * FRAME_S, FRAME_S,
-                           WAKE_FINAL_FRAMES).mean()
-    times = {}
+    wave = read_wrdata(folder / "wake_wave.txt", ["vout", "hold_a", "hold_b", "ready_pin"])
+    instants, vout = valid_readings(wave, "vout")
+    ready_rises = rising_edges(wave["time"], wave["ready_pin"], PHASE_THRESHOLD_V)
+
+    times, errors, figures = {}, {}, {}
     for label, enable, stop in WAKE_CASES:
-        count = int(round((stop - enable) / FRAME_S))
-        averages = frame_averages(t, vout, enable, FRAME_S, count)
-        ends = enable + FRAME_S * np.arange(1, count + 1)
-        times[label] = (settling_time(ends, averages, final, WAKE_TOL) - enable) * 1e6
-    name, value = worst(times, "max")
-    figures = {f"wake_{label}_us": value for label, value in times.items()}
-    figures["wake_us"] = value
+        # each case settles to the mean of its own last two frames
+        inside = (instants > enable) & (instants < stop)
+        last = inside & (instants > stop - WAKE_FINAL_FRAMES * FRAME_S)
+        if last.sum() < 2 * WAKE_FINAL_FRAMES:
+            raise SystemExit(f"too few valid windows at the end of the {label} case")
+        final = vout[last].mean()
+        times[label] = (settling_time(instants[inside], vout[inside], final, WAKE_TOL)
+                        - enable) * 1e6
+
+        rises = ready_rises[(ready_rises > enable) & (ready_rises < stop)]
+        if len(rises) != 1:
+            raise SystemExit(f"READY rose {len(rises)} times in the {label} case, once expected")
+        after = inside & (instants >= rises[0])
+        if not after.any():
+            raise SystemExit(f"no valid window after READY in the {label} case")
+        first = np.flatnonzero(after)[0]
+        errors[label] = 100 * abs(vout[first] - final) / abs(final)
+        figures[f"wake_{label}_us"] = times[label]
+        figures[f"ready_{label}_us"] = (rises[0] - enable) * 1e6
+        figures[f"ready_error_{label}_pct"] = errors[label]
+    figures["wake_us"] = worst(times, "max")[1]
+    figures["ready_error_pct"] = worst(errors, "max")[1]
     return figures
 
 

@@ -2,23 +2,26 @@ alcove chain: gain for a 1 kHz, 2 mVpp tone from 100 kOhm a side, untrimmed
 
 .param trim_code=0
 .include $ROOT/circuits/alcove_top.spice
+.param supply_ramp=0
 .include $ROOT/benches/frontend.inc
 .model alcove_seq_model d_cosim(simulation="$ROOT/build/cosim/alcove_seq_cosim.so")
 
 * TONE
-* 1 mV amplitude a side in antiphase around VCM: 2 mVpp differential
+* 0.5 mV amplitude a side in antiphase around VCM: 2 mVpp differential
 Vsp src_p 0 sin(0.45 0.5m 1k 0 0 0)
 Vsn src_n 0 sin(0.45 -0.5m 1k 0 0 0)
 
 * ENABLE
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vddd})
 
-.save v(src_p) v(src_n) v(outp) v(outn)
+.save v(src_p) v(src_n) v(outp) v(outn) v(xdut.ha) v(xdut.hb)
 
 .control
-tran 50n 1.1m 0 200n
+tran 50n 1.11m 0 200n
 let vin = v(src_p) - v(src_n)
 let vout = v(outp) - v(outn)
-wrdata chain_wave.txt vin vout
+let hold_a = v(xdut.ha)
+let hold_b = v(xdut.hb)
+wrdata chain_wave.txt vin vout hold_a hold_b
 .endc
 .end

@@ -1,11 +1,12 @@
 * Shared surroundings of the whole-macro benches: supplies, clock, trim pins,
 * the macro and its loads. Each deck adds its input sources (src_p, src_n),
-* its enable source (en_src), its .param trim_code and the sequencer's model
-* alcove_seq_model, whose path signoff fills in the deck alone.
+* its enable source (en_src), its .param trim_code and supply_ramp (the rise
+* time of both supplies from 0, or 0 for supplies up from the start) and the
+* sequencer's model alcove_seq_model, whose path signoff fills in the deck alone.
 
 * SUPPLIES
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
+Vdda vdda 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})
+Vddd vddd 0 pwl(0 {supply_ramp > 0 ? 0 : vddd} {max(supply_ramp, 1n)} {vddd})
 Vcm vcm_src 0 0.45
 Rcm vcm_src vcm 1k
 

@@ -2,6 +2,7 @@ alcove pdown: analog supply current with EN low
 
 .include $ROOT/circuits/trim_code.inc
 .include $ROOT/circuits/alcove_top.spice
+.param supply_ramp=0
 .include $ROOT/benches/frontend.inc
 .model alcove_seq_model d_cosim(simulation="$ROOT/build/cosim/alcove_seq_cosim.so")
 

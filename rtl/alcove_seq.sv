@@ -20,11 +20,13 @@ module alcove_seq (
 );
 
   // WAKE-UP CYCLES
-  localparam logic [7:0] SAMPLE_A_LAST = 8'd38;
-  localparam logic [7:0] HOLD_LAST     = 8'd39;
-  localparam logic [7:0] SAMPLE_B_LAST = 8'd40;
-  localparam logic [7:0] RESET_LAST    = 8'd35;
-  localparam logic [7:0] READY_FIRST   = 8'd136;
+  // The bias is within 5% 11.9 us after EN at ss_cold, so the CTA1 reset ends
+  // at cycle 19. HOLD_LAST must sit just before a precharge cycle (7 modulo 16).
+  localparam logic [7:0] SAMPLE_A_LAST = 8'd22;
+  localparam logic [7:0] HOLD_LAST     = 8'd23;
+  localparam logic [7:0] SAMPLE_B_LAST = 8'd24;
+  localparam logic [7:0] RESET_LAST    = 8'd19;
+  localparam logic [7:0] READY_FIRST   = 8'd130;
   localparam logic [7:0] COUNT_MAX     = 8'd255;
 
   // ENABLE SYNCHRONISER

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from alcove import measure
 from alcove.measure import (
     NotSettled,
     frame_averages,
@@ -257,3 +258,45 @@ def test_worst_rejects():
         worst({"tt": 1.0}, "largest")
     with pytest.raises(ValueError):
         worst({"tt": 1.0, "ss_cold": math.nan}, "max")
+
+
+def test_edges_of_a_known_square_wave():
+    time = np.linspace(0, 9e-6, 9001)
+    square = np.where((time % 4e-6) < 2e-6, 1.8, 0.0)
+    assert measure.falling_edges(time, square, 0.9) == pytest.approx([2e-6, 6e-6], abs=2e-9)
+    assert measure.rising_edges(time, square, 0.9) == pytest.approx([4e-6, 8e-6], abs=2e-9)
+
+
+def test_valid_instants_merge_both_holds_in_order():
+    time = np.linspace(0, 20e-6, 20001)
+    hold_a = np.where((time > 3e-6) & (time < 5e-6), 1.8, 0.0)
+    hold_b = np.where((time > 1e-6) & (time < 2e-6), 1.8, 0.0)
+    instants = measure.valid_instants(time, [hold_a, hold_b], 0.9, 50e-9)
+    assert instants == pytest.approx([2e-6 - 50e-9, 5e-6 - 50e-9], abs=2e-9)
+    with pytest.raises(ValueError):
+        measure.valid_instants(time, [np.zeros_like(time)], 0.9, 50e-9)
+
+
+def test_values_at_reject_instants_beyond_the_record():
+    time = np.linspace(0, 1, 11)
+    assert measure.values_at(time, 2 * time, [0.25]) == pytest.approx([0.5])
+    with pytest.raises(ValueError):
+        measure.values_at(time, time, [1.5])
+
+
+def test_window_ripple_known_step_both_orders():
+    time = np.linspace(0, 4e-6, 4001)
+    value = np.where(time < 1.5e-6, 1.01, 1.0)
+    value = np.where(time > 2.5e-6, np.where(time < 3.2e-6, 0.996, 1.0), value)
+    # a 1% step 0.5 us before the first end, a 0.4% dip in the second window
+    for ends in ([2e-6, 3.9e-6], [3.9e-6, 2e-6]):
+        assert measure.window_ripple(time, value, ends, 0.6e-6) == pytest.approx(0.01, rel=1e-6)
+    assert measure.window_ripple(time, value, [3.9e-6], 1.0e-6) == pytest.approx(0.004, rel=1e-6)
+
+
+def test_window_ripple_rejects_a_zero_value_and_no_window():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        measure.window_ripple(time, np.zeros_like(time), [1e-6], 0.5e-6)
+    with pytest.raises(ValueError):
+        measure.window_ripple(time, np.ones_like(time), [], 0.5e-6)

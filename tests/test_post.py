@@ -50,25 +50,63 @@ def test_rin_check_fails_on_a_missing_record(tmp_path):
         post.rin_check(tmp_path)
 
 
-def test_wake_time_of_a_known_first_order_settling(tmp_path):
-    time = np.linspace(0, 560e-6, 56001)
-    tau = 15e-6
+def hold_phases(time, first_frame=0.0):
+    """Hold A in cycles 10 to 14 and hold B in cycles 2 to 6 of every 10 us frame, 1.8 V high."""
+    cycle = (np.floor((time - first_frame) / post.CYCLE_S) % 16).astype(int)
+    hold_a = np.where((cycle >= 10) & (cycle <= 14), 1.8, 0.0)
+    hold_b = np.where((cycle >= 2) & (cycle <= 6), 1.8, 0.0)
+    return hold_a, hold_b
+
+
+def wake_record(tau, ready_after):
+    time = np.arange(0, 560e-6, 5e-9)
     final = 0.175
     vout = np.zeros_like(time)
-    for enable, stop in ((10e-6, 200e-6), (310e-6, 560e-6)):
+    ready = np.zeros_like(time)
+    for _, enable, stop in post.WAKE_CASES:
         inside = (time >= enable) & (time <= stop)
         vout[inside] = final * (1 - np.exp(-(time[inside] - enable) / tau))
-    write_wrdata(tmp_path / "wake_wave.txt", time, [vout])
+        ready[inside & (time >= enable + ready_after)] = 1.8
+    return time, [vout, *hold_phases(time), ready]
+
+
+def test_wake_time_of_a_known_first_order_settling(tmp_path):
+    time, vectors = wake_record(15e-6, 80e-6)
+    write_wrdata(tmp_path / "wake_wave.txt", time, vectors)
     figures = post.wake(tmp_path)
-    # The frame average first stays within 1% in the window that ends after the
-    # output crosses 99%, tau ln(100) = 69 us after enable, with the lag of the average.
-    assert figures["wake_us"] == pytest.approx(80.0)
-    assert figures["wake_first_us"] == figures["wake_second_us"]
+    # Holds end every 5 us at x.375 us, so readings fall at x.325 us. The output
+    # crosses 99% tau ln(100) = 69.08 us after enable (179.08 us), and the next
+    # reading is at 179.325 us.
+    assert figures["wake_us"] == pytest.approx(69.325, abs=5e-3)
+    assert figures["wake_ramp_us"] == pytest.approx(figures["wake_after_reading_us"], abs=1e-2)
+    # READY at 190 us; the next reading, 194.325 us, is exp(-84.325/15) from final.
+    assert figures["ready_error_pct"] == pytest.approx(100 * math.exp(-84.325 / 15), rel=1e-3)
 
 
-def test_chain_gain_of_a_known_tone(tmp_path):
-    time = np.linspace(0, 1.1e-3, 110001)
+def test_wake_error_at_an_early_ready(tmp_path):
+    time, vectors = wake_record(15e-6, 30e-6)
+    write_wrdata(tmp_path / "wake_wave.txt", time, vectors)
+    figures = post.wake(tmp_path)
+    assert figures["ready_error_pct"] == pytest.approx(100 * math.exp(-34.325 / 15), rel=1e-3)
+    assert figures["ready_error_pct"] > 1
+
+
+def test_wake_fails_without_ready(tmp_path):
+    time, vectors = wake_record(15e-6, 80e-6)
+    vectors[3] = np.zeros_like(time)
+    write_wrdata(tmp_path / "wake_wave.txt", time, vectors)
+    with pytest.raises(SystemExit):
+        post.wake(tmp_path)
+
+
+def test_chain_gain_of_a_known_tone_read_at_the_valid_instants(tmp_path):
+    time = np.arange(0, 1.11e-3, 20e-9)
     vin = 2e-3 / 2 * np.sin(2 * math.pi * 1e3 * time)
-    vout = 35 * vin + 0.01
-    write_wrdata(tmp_path / "chain_wave.txt", time, [vin, vout])
-    assert post.chain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(35), abs=1e-3)
+    hold_a, hold_b = hold_phases(time)
+    # The output holds each sample for a half-frame, and between the valid
+    # windows it carries a 10% step that a dense fit would read.
+    held = 35 * 2e-3 / 2 * np.sin(2 * math.pi * 1e3 * (np.floor(time / 5e-6) * 5e-6))
+    gap = (hold_a == 0) & (hold_b == 0)
+    vout = held * np.where(gap, 1.1, 1.0) + 0.01
+    write_wrdata(tmp_path / "chain_wave.txt", time, [vin, vout, hold_a, hold_b])
+    assert post.chain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(35), abs=0.01)
