@@ -9,16 +9,6 @@ XC1 t1 b1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5   $ 2 pF: kT/C budget and alp
 XC2 t2 b2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XC3 t3 b3 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
-* estimated wire loads
-* metal3 bottom plate over field, 33 um square: 13.5 fF area + 5.4 fF edge, plus 4 fF of routing
-CW_B1 b1 VSSA 23f
-CW_B2 b2 VSSA 23f
-CW_B3 b3 VSSA 23f
-* top plate shielded by its bottom plate: routing only
-CW_T1 t1 VSSA 3f
-CW_T2 t2 VSSA 3f
-CW_T3 t3 VSSA 3f
-
 * sample
 * Small switches keep junctions off the bottom plates; the 100 kOhm source sets the settling.
 XMST1 TOP_IN S t1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,10 +51,6 @@ XMK3 PC2 TRIM3 k3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.122 as=0.122 pd
 * refresh from the downconverter line
 XML2 LINE DP PC2 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XML3 LINE DP PC3 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* estimated wire loads
-CW_PC2 PC2 VSSA 4f
-CW_PC3 PC3 VSSA 4f
 .ends alcove_array_precharge
 
 * WHOLE ARRAY
@@ -76,8 +62,4 @@ XNA VSSA INN INP XN pc2n pc3n SA PA HA alcove_array_stage
 XNB VSSA INN INP XN pc2n pc3n SB PB HB alcove_array_stage
 XPCP VSSA PCP pc2p pc3p DP TRIM0 TRIM1 TRIM2 TRIM3 alcove_array_precharge
 XPCN VSSA PCN pc2n pc3n DP TRIM0 TRIM1 TRIM2 TRIM3 alcove_array_precharge
-
-* estimated wire loads on the outputs to CTA1
-CW_XP XP VSSA 8f
-CW_XN XN VSSA 8f
 .ends alcove_array
