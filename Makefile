@@ -1,13 +1,14 @@
 PYTHON  ?= python3
+
 CONFIG  := signoff/alcove.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
 include mk/cosim.mk
 
-.PHONY: all sim test pytest signoff trim pending clean
+.PHONY: all sim test pytest signoff layout plot trim pending clean
 
-all: cosim
+all: cosim layout
 
 # MAIN JOB AT TYPICAL
 # The mismatch samples of rin belong to the full run (make test).
@@ -22,8 +23,18 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, each to its own verdict
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# DRAWN ARRAY
+layout: build/gds/alcove_array.gds
+
+build/gds/alcove_array.gds: layout/alcove_array.py
+	mkdir -p build/gds
+	$(PYTHON) layout/alcove_array.py $@
+
+plot: build/gds/alcove_array.gds
+	$(PYTHON) layout/plot.py $< doc/array_layout.png
 
 # TRIM SEARCH
 # One rin transient a code at typical, in parallel; writes circuits/trim_code.inc.

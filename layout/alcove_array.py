@@ -18,7 +18,7 @@ PLATE = 0.2                        # metal3 around capm
 PLATE_GAP = 1.4                    # between bottom plates (capm.2b)
 PITCH_X = UNIT_W + 2 * PLATE + PLATE_GAP
 PITCH_Y = UNIT_H + 2 * PLATE + PLATE_GAP
-CHANNEL = 36.2                     # between the two active rows
+CHANNEL = 37.6                     # between the two active rows
 
 # CHANNEL HEIGHTS, from the top of row 0
 GATE_Y0 = 3.0                      # first gate line
@@ -218,9 +218,13 @@ def stage_switches(path, stage):
 # Columns 0 to 5 carry A1 B1 B2 A2 A3 B3, which evens out the wire on stages A and B.
 COLUMN_CAPS = [("A", 1), ("B", 1), ("B", 2), ("A", 2), ("A", 3), ("B", 3)]
 
+# Each stage's lines run in stack order, so neighbours are either one capacitor or shorted in
+# hold; VSSA shields border every stage, so all four see the same neighbours.
 main_tracks = ["INP", "INN", "pc2", "pc3", "X"]
-for stage, k in sorted(COLUMN_CAPS):
-    main_tracks += [f"P{stage}.b{k}", f"N{stage}.b{k}", f"P{stage}.t{k}", f"N{stage}.t{k}"]
+for group in ("PA", "NA", "PB", "NB"):
+    main_tracks.append("shield" + group)
+    main_tracks += [f"{group}.{plate}{k}" for k in (1, 2, 3) for plate in "bt"]
+main_tracks.append("shield")
 merged = {"pc2p": "pc2", "pc2n": "pc2", "pc3p": "pc3", "pc3n": "pc3", "XP": "X", "XN": "X"}
 for i, net in enumerate(main_tracks):
     tracks[net] = TRACK_Y0 + i * PITCH
@@ -282,6 +286,11 @@ via1(RING, TAP_Y)
 main_reach = {net: [-EDGE, EDGE] for net in ["INP", "INN"] + gate_names}
 main_reach.update({"pc2p": [-RING - 1.5], "pc3p": [-RING - 2.5], "XP": [-EDGE],
                    "pc2n": [RING + 1.5], "pc3n": [RING + 2.5], "XN": [EDGE]})
+for net in main_tracks:
+    if net.startswith("shield"):
+        spans[net] = [-RING, RING]
+        via1(-RING, tracks[net])
+        via1(RING, tracks[net])
 draw_tracks(main_reach)
 spans.clear()
 
