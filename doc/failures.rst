@@ -10,6 +10,10 @@ DTLNA array and precharge
 
 - **R_in of -131 MOhm at ss_cold with the code chosen at typical.** With the charge model's guard of four codes (code 1), R_in was 48.5 MOhm at tt and 38.6 MOhm at ff_hot but negative at ss_cold: there the null moved about 2.7 codes toward over-compensation, against one code in the model. The guard is now five codes, which gives code 0 and 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot. The margin at ff_hot is thin, and a design whose null moves less between corners is still to be found.
 
+- **Extracted gain 0.7 dB below the schematic.** In the first drawing the channel's tracks ran in pairs of P and N nets, so long tracks of different capacitors lay side by side and coupled 3 to 7 fF each, which the stack charges in hold. The array gave 16.95 dB at tt against 17.69 dB on the schematic. Each stage's tracks now run in stack order, where every neighbour is the same capacitor or is shorted in hold, and the gain is 17.18 dB.
+- **b1 of PA had 14 fF less than b1 of NA.** With shields only between stages, PA's b1 lay next to the output track and NA's next to a VSSA shield. A shield on both sides of every stage made the P and N bottom plates equal within 0.5 fF.
+- **Off-grid vias on the dummy ties.** Via centres at a quarter of a unit's width fell between 5 nm grid points, and rounding each edge apart gave 0.195 um vias (via2.1a, via3.1). Centres are now snapped before the via is sized.
+
 Bias and CTA1
 -------------
 

@@ -5,7 +5,7 @@ alcove_array holds four series-parallel stages (P and N paths, stages A and B), 
 
 Every switch is nfet_01v8 at L = 0.3 um. The nodes stay within 0.35 to 0.6 V, so the gates see at least 1 V of drive at 1.62 V. Sample and precharge switches are 1 um and 0.5 um wide to keep junctions off the bottom plates; the four hold switches are 2 um wide, which keeps the stack's time constant into Cin near 5 ns at ss_cold.
 
-Each bottom plate carries an estimated wire load of 23 fF (metal3 over field: 13.5 fF of area and 5.4 fF of edge for a 33 um plate, with 4 fF of routing), and each top 3 fF of routing.
+The schematic carries no wire loads. The array is drawn (see Layout below), and its figures come from the extracted netlist.
 
 Precharge
 ---------
@@ -38,3 +38,66 @@ The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 
      - downconverter parallel phase, which refreshes the precharge capacitors
    * - TRIM0 to TRIM3
      - static precharge code, VDDD level
+
+Layout
+------
+
+The array is drawn by a klayout.db script (layout/alcove_array.py, built by ``make layout``) and checked in its own signoff configuration: Magic and KLayout DRC, netgen LVS, Magic extraction (capacitance only) and the array bench at tt, ss_cold and ff_hot on the extracted netlist. ``make plot`` draws doc/array_layout.png from the GDS.
+
+.. image:: ../array_layout.png
+
+Each 2 pF capacitor is drawn as two 15.75 um by 31.5 um units, which netgen merges back into the schematic's W = 31.5 um device. The 24 units sit in two rows of twelve with a routing channel between them:
+
+- Every capacitor has its two units at point-symmetric places (column c of the lower row and column 11 - c of the upper row), so all twelve capacitors share the array's centre as their centroid.
+- The P units fill the left half of the lower row and the N units its right half, and the upper row is the reverse, so the N path is the mirror image of the P path about the vertical axis. The switches of the P stages are placed left of the axis and those of the N stages at the mirrored places.
+- Columns 0 to 5 from the edge carry C1 of A, C1 of B, C2 of B, C2 of A, C3 of A and C3 of B. This keeps the tracks of stages A and B close in length.
+- A ring of 32 dummy units, with both plates on VSSA, surrounds the active units. A met2 VSSA ring lies under their plate extensions.
+
+In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. A VSSA shield runs on both sides of every stage, so all four stages see the same neighbours. Below the tracks lie the 48 switches in one row with a substrate tap and the six phase lines. Switches are placed only where no unit's drop passes.
+
+The precharge groups lie below the main array on one shared VSSA bottom plate. C_PC3 is in common centroid (P N N P). A single bank unit has no centroid to share with its partner, so the bank units sit in mirror pairs about the axis, largest innermost, with an 8 um dummy unit at each end. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
+
+Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. A bottom-plate reset to a new VCM port would add one nfet on each of the 12 bottom-plate nodes, a VCM track and a phase line, which make the channel about 1.4 um taller. This has not been tried.
+
+.. list-table:: Extracted capacitance to VSSA (Magic, fF)
+   :header-rows: 1
+
+   * - Node
+     - PA
+     - PB
+     - NA
+     - NB
+   * - b1
+     - 41.6
+     - 36.3
+     - 41.9
+     - 36.5
+   * - b2
+     - 21.8
+     - 24.1
+     - 22.3
+     - 24.5
+   * - b3
+     - 21.2
+     - 22.3
+     - 21.7
+     - 22.6
+   * - t1, t2, t3
+     - 15.5, 7.7, 9.7
+     - 10.4, 10.8, 11.1
+     - 15.8, 8.1, 10.0
+     - 10.6, 11.0, 11.3
+
+The six bottom plates of the P path total 167.3 fF and those of the N path 169.5 fF. XP and XN each have 9.8 fF. b1 is larger than the 23 fF once estimated because its track sits next to a shield and, in stage A, spans the whole array. Note that Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF a unit, so each extracted Cs has about 92 fF (4.6%) in parallel that the kit's MIM model already holds.
+
+.. list-table:: array_gain, extracted layout (dB, limit 15.02 to 18.02)
+   :header-rows: 1
+
+   * - tt
+     - ss_cold
+     - ff_hot
+   * - 17.18
+     - 16.80
+     - 17.18
+
+The same bench gives 17.69 dB at tt on the schematic with no wire loads. The drawn array covers 49,915 um2 (254 um by 196 um).

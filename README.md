@@ -55,9 +55,13 @@ The project needs ngspice 45, Verilator 5 (with g++ and make), Python 3.11 with 
 
 ```
 make sim     # builds the sequencer library, then the chain and rin benches at tt
-make test    # pytest, then signoff run signoff/alcove.toml (every bench at tt, ss_cold and ff_hot)
+make test    # pytest, then signoff run on every configuration in signoff/ (each bench at tt, ss_cold and ff_hot)
 make trim    # trim search at tt: one rin run a code, writes circuits/trim_code.inc and doc/trim_search.csv
+make layout  # draws the DTLNA array, build/gds/alcove_array.gds
+make plot    # draws doc/array_layout.png from that GDS
 ```
+
+The layout scripts need the klayout Python module, which the machine's EDA install provides. The drawn array is signed off in its own configuration (signoff/alcove_array.toml); its figures are in doc/blocks/array.rst.
 
 `.ci/run` installs what it needs, builds everything from source, runs `make test` and prints signoff/pending.
 
