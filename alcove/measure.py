@@ -230,6 +230,34 @@ def window_ripple(t, y, ends, length):
     return worst_share
 
 
+# HARMONICS
+
+def harmonic_amplitudes(t, y, freq, count):
+    """Amplitudes of the first `count` harmonics of freq in samples y(t), by least squares.
+
+    The samples must span whole periods of freq for the harmonics to stay apart.
+    """
+    t, y = _check_record(t, y)
+    if freq <= 0 or int(count) != count or count < 1:
+        raise ValueError("frequency must be positive and count a whole number of at least 1")
+    if len(t) < 2 * count + 2:
+        raise ValueError(f"{len(t)} samples are too few for {count} harmonics")
+    omega = 2 * math.pi * freq
+    columns = [np.ones_like(t)]
+    for order in range(1, int(count) + 1):
+        columns += [np.sin(order * omega * t), np.cos(order * omega * t)]
+    solution = np.linalg.lstsq(np.array(columns).T, y, rcond=None)[0]
+    return np.hypot(solution[1::2], solution[2::2])
+
+
+def thd_db(amplitudes):
+    """Total harmonic distortion in dB of the fundamental, from harmonic amplitudes."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if len(amplitudes) < 2 or amplitudes[0] <= 0:
+        raise ValueError("a fundamental and at least one harmonic are needed")
+    return 20 * math.log10(math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
 # SETTLING
 
 def settling_time(t_ends, values, final, tol=0.01):

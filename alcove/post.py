@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from alcove.measure import (frame_averages, frame_charges, read_wrdata,
-                            rin_from_windows, rising_edges, settling_time, valid_instants,
+from alcove.measure import (frame_averages, frame_charges, harmonic_amplitudes, read_wrdata,
+                            rin_from_windows, rising_edges, settling_time, thd_db, valid_instants,
                             sine_fit, values_at, window_ripple, worst)
 
 FRAME_S = 10e-6
@@ -54,6 +54,23 @@ def chain(folder):
     if amplitude_in == 0 or amplitude_out == 0:
         raise SystemExit("zero amplitude, so no gain")
     return {"gain_db": 20 * math.log10(amplitude_out / amplitude_in)}
+
+
+# THD
+THD_HARMONICS = 5
+
+
+def thd(folder):
+    wave = read_wrdata(folder / "thd_wave.txt", ["vin", "vout", "hold_a", "hold_b"])
+    instants, vout = valid_readings(wave, "vout")
+    stop = CHAIN_FIT_START_S + CHAIN_FIT_PERIODS / CHAIN_TONE_HZ
+    inside = (instants >= CHAIN_FIT_START_S) & (instants < stop)
+    amplitudes = harmonic_amplitudes(instants[inside], vout[inside], CHAIN_TONE_HZ, THD_HARMONICS)
+    figures = {"thd_dbc": thd_db(amplitudes),
+               "out_amplitude_v": amplitudes[0]}
+    for order in (2, 3):
+        figures[f"h{order}_dbc"] = 20 * math.log10(amplitudes[order - 1] / amplitudes[0])
+    return figures
 
 
 # RIN
@@ -167,7 +184,7 @@ def pdown(folder):
     return {"ipd_na": current * 1e9}
 
 
-BENCHES = {"chain": chain, "rin": rin, "rin_check": rin_check, "wake": wake, "pdown": pdown}
+BENCHES = {"chain": chain, "thd": thd, "rin": rin, "rin_check": rin_check, "wake": wake, "pdown": pdown}
 
 
 def main(argv):

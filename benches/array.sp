@@ -49,10 +49,10 @@ Rsp src_p inp 100k
 Rsn src_n inn 100k
 
 * PRECHARGE LINES
-* The downconverter's level for a macro gain of 35 with M = 8, V(PCP) - V(PCN) = 35/4 of the input,
-* through the downconverter's output resistance.
-Blp lps 0 v = 0.45 + 35/8*(v(src_p) - v(src_n))
-Bln lns 0 v = 0.45 - 35/8*(v(src_p) - v(src_n))
+* The levels that the downconverter gives for a macro gain of 35 with M = 8, 35/8 of the
+* differential input a line, stepping with the input, through the downconverter's output resistance.
+Vlp lps 0 pwl(0 0.471875 {step_at} 0.471875 {step_at+1u} 0.428125)
+Vln lns 0 pwl(0 0.428125 {step_at} 0.428125 {step_at+1u} 0.471875)
 Rlp lps pcp 20k
 Rln lns pcn 20k
 

@@ -300,3 +300,32 @@ def test_window_ripple_rejects_a_zero_value_and_no_window():
         measure.window_ripple(time, np.zeros_like(time), [1e-6], 0.5e-6)
     with pytest.raises(ValueError):
         measure.window_ripple(time, np.ones_like(time), [], 0.5e-6)
+
+
+def test_harmonics_of_a_known_cubic():
+    # x + 0.01 x^3 with x = 4 sin: H1 = 4 + 0.01 * 3/4 * 64, H3 = 0.01 * 64/4
+    time = np.arange(200) * 5e-6
+    x = 4 * np.sin(2 * math.pi * 1e3 * time)
+    amplitudes = measure.harmonic_amplitudes(time, x + 0.01 * x**3 + 0.2, 1e3, 5)
+    assert amplitudes[0] == pytest.approx(4.48, rel=1e-9)
+    assert amplitudes[2] == pytest.approx(0.16, rel=1e-9)
+    assert amplitudes[1] == pytest.approx(0, abs=1e-12)
+    assert measure.thd_db(amplitudes) == pytest.approx(20 * math.log10(0.16 / 4.48), abs=1e-9)
+
+
+def test_harmonics_of_a_known_square_law():
+    # sin^2 = (1 - cos 2wt)/2, so H2 = 0.5 a^2 of the fundamental's a
+    time = np.arange(400) * 5e-6
+    x = 0.5 * np.sin(2 * math.pi * 1e3 * time)
+    amplitudes = measure.harmonic_amplitudes(time, x + 0.1 * x**2, 1e3, 3)
+    assert amplitudes[1] == pytest.approx(0.1 * 0.25 / 2, rel=1e-9)
+
+
+def test_harmonics_reject_bad_inputs():
+    time = np.arange(4) * 5e-6
+    with pytest.raises(ValueError):
+        measure.harmonic_amplitudes(time, np.ones(4), 1e3, 5)
+    with pytest.raises(ValueError):
+        measure.thd_db([0.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.thd_db([1.0])

@@ -110,3 +110,19 @@ def test_chain_gain_of_a_known_tone_read_at_the_valid_instants(tmp_path):
     vout = held * np.where(gap, 1.1, 1.0) + 0.01
     write_wrdata(tmp_path / "chain_wave.txt", time, [vin, vout, hold_a, hold_b])
     assert post.chain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(35), abs=0.01)
+
+
+def test_thd_of_a_known_cubic_read_at_the_valid_instants(tmp_path):
+    time = np.arange(0, 1.11e-3, 20e-9)
+    vin = 20e-3 * np.sin(2 * math.pi * 1e3 * time)
+    hold_a, hold_b = hold_phases(time)
+    x = 0.7 * np.sin(2 * math.pi * 1e3 * (np.floor(time / 5e-6) * 5e-6))
+    gap = (hold_a == 0) & (hold_b == 0)
+    # a cubic in the valid windows, a 5% step outside them
+    vout = np.where(gap, 1.05 * x, x - 0.02 * x**3)
+    write_wrdata(tmp_path / "thd_wave.txt", time, [vin, vout, hold_a, hold_b])
+    figures = post.thd(tmp_path)
+    h1 = 0.7 - 0.02 * 0.75 * 0.7**3
+    h3 = 0.02 * 0.25 * 0.7**3
+    assert figures["h3_dbc"] == pytest.approx(20 * math.log10(h3 / h1), abs=0.05)
+    assert figures["thd_dbc"] == pytest.approx(20 * math.log10(h3 / h1), abs=0.05)
