@@ -1,0 +1,149 @@
+CTA1 leakage and drift of the floating gates and tail gate after reset
+
+.options gmin=1e-15
+
+* SUPPLY AND CONTROLS
+VDDA vdda 0 {vdd}
+VENB enbs 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+RENB enbs enb 1k
+VRST rsts 0 dc 0 pwl(0 0 1.01u 0 1.02u {vdd} 23.52u {vdd} 23.53u 0)
+RRST rsts rst 1k
+VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} 1.01u {vdd} 1.02u 0 23.52u 0 23.53u {vdd})
+RRSTB rstbs rstb 1k
+VHOLD holds 0 dc {vdd} pwl(0 0 22u 0 22.01u {vdd})
+RHOLD holds hold 1k
+VVCM vcms 0 0.45
+RVCM vcms vcm 100
+
+* BLOCKS
+XPD vdda 0 enb vddb vddc vpb vnb vsu vgp vgn vcp vtl vcmr fbp fbn alcove_pdsw
+XB vddb vddc 0 rst vpb vnb vsu vgp vgn vcp vtl vcmr alcove_bias
+XDUT vddc 0 inp inn outp outn fbp fbn vcm rst rstb vgp vgn vcp vtl vcmr alcove_cta1
+
+* DTLNA STACK ON EACH INPUT PLATE
+VDTP dtp0 0 0.45
+VDTN dtn0 0 0.45
+XSP1 dtp0 sp1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSP2 sp1 sp2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSP3 sp2 dtp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XHP inp hold dtp 0 sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN1 dtn0 sn1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSN2 sn1 sn2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XSN3 sn2 dtn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XHN inn hold dtn 0 sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CBP1 sp1 0 19f ; estimated wire load, bottom plates
+CBP2 sp2 0 19f ; estimated wire load, bottom plates
+CBN1 sn1 0 19f ; estimated wire load, bottom plates
+CBN2 sn2 0 19f ; estimated wire load, bottom plates
+RDP1 sp1 vcm 1e15
+RDP2 sp2 vcm 1e15
+RDN1 sn1 vcm 1e15
+RDN2 sn2 vcm 1e15
+RDTP dtp vcm 1e15
+RDTN dtn vcm 1e15
+RDIP inp vcm 1e15
+RDIN inn vcm 1e15
+
+* OUTPUT LOADS
+CADCP outp 0 1p
+CADCN outn 0 1p
+CDC outp outn 15.6f
+CSWP outp 0 20f
+CSWN outn 0 20f
+VPRP outp fbp 0
+VPRN outn fbn 0
+
+* HOLDS
+* Each floating node is tied through 1 TH to a source that is set to its value after reset. The
+* inductors carry nothing in the transient, and in the operating point each source takes exactly
+* the node's leakage.
+VHCMS hcm 0 dc 0 ac 0
+VHNA hna 0 dc 0 ac 0
+VHNB hnb 0 dc 0 ac 0
+VHPA hpa 0 dc 0 ac 0
+VHPB hpb 0 dc 0 ac 0
+LHCMS xdut.cms hcm 1T
+LHNA xdut.gna hna 1T
+LHNB xdut.gnb hnb 1T
+LHPA xdut.gpa hpa 1T
+LHPB xdut.gpb hpb 1T
+VHOP hop 0 dc 0
+VHON hon 0 dc 0
+LHOP outp hop 1T
+LHON outn hon 1T
+
+.save v(outp) v(outn) v(xdut.cms) v(xdut.gna) v(xdut.gnb) v(xdut.gpa) v(xdut.gpb)
+.save i(vhcms) i(vhna) i(vhnb) i(vhpa) i(vhpb)
+
+.control
+* RESET, THEN 200 US FLOATING
+tran 10n 230u 0 0.5u
+let voc = (v(outp)+v(outn))/2
+let vod = v(outp)-v(outn)
+meas tran ocm find voc at=29.9u
+meas tran od0 find vod at=29.9u
+meas tran od1 find vod at=229.9u
+let ocm_v = ocm
+let od0_mv = 1000*od0
+let odrift_mv_per_s = 1000*(od1-od0)/200e-6
+echo "ocm_v = $&ocm_v"
+echo "od_mv = $&od0_mv"
+echo "tran_od_drift_mv_per_s = $&odrift_mv_per_s"
+let odc0 = ocm
+meas tran oc1 find voc at=229.9u
+let ocdrift_mv_per_s = 1000*(oc1-ocm)/200e-6
+echo "tran_ocm_drift_mv_per_s = $&ocdrift_mv_per_s"
+foreach node cms gna gnb gpa gpb
+  meas tran a0 find v(xdut.$node) at=129.9u
+  meas tran a1 find v(xdut.$node) at=229.9u
+  let rate = 1000*(a1-a0)/100e-6
+  echo "tran_v_$node = $&a0"
+  echo "tran_mv_per_s_$node = $&rate"
+end
+
+* LEAKAGE AT THE STATE AFTER RESET
+meas tran hcm find v(xdut.cms) at=29.9u
+meas tran hna find v(xdut.gna) at=29.9u
+meas tran hnb find v(xdut.gnb) at=29.9u
+meas tran hpa find v(xdut.gpa) at=29.9u
+meas tran hpb find v(xdut.gpb) at=29.9u
+alter vhcms dc = $&hcm
+alter vhna dc = $&hna
+alter vhnb dc = $&hnb
+alter vhpa dc = $&hpa
+alter vhpb dc = $&hpb
+meas tran hop find v(outp) at=29.9u
+meas tran hon find v(outn) at=29.9u
+alter vhop dc = $&hop
+alter vhon dc = $&hon
+op
+let leak_cms = i(vhcms)
+let leak_na = i(vhna)
+let leak_nb = i(vhnb)
+let leak_pa = i(vhpa)
+let leak_pb = i(vhpb)
+set opplot = $curplot
+
+* NODE CAPACITANCE AT 1 KHZ, EVERY OTHER NODE HELD
+alter lhcms = 1n
+alter lhna = 1n
+alter lhnb = 1n
+alter lhpa = 1n
+alter lhpb = 1n
+alter lhop = 1n
+alter lhon = 1n
+foreach node cms na nb pa pb
+  alter vh$node acmag = 1
+  ac lin 1 1k 1k
+  let cap = imag(i(vh$node))/(2*pi*1e3)
+  alter vh$node acmag = 0
+  let iname = {$opplot}.leak_$node
+  let ipa = 1e12*iname
+  let cff = -1e15*cap
+  let drift = 1000*iname/(-cap)
+  echo "leak_pa_$node = $&ipa"
+  echo "cap_ff_$node = $&cff"
+  echo "drift_mv_1s_$node = $&drift"
+end
+.endc
+.end
