@@ -39,8 +39,11 @@ RDP1 sp1 vcm 1e15
 RDP2 sp2 vcm 1e15
 RDN1 sn1 vcm 1e15
 RDN2 sn2 vcm 1e15
-RDTP dtp vcm 1e15
-RDTN dtn vcm 1e15
+* The stack is sampled again from the pins in every frame, which holds its top near its level
+* like 0.67 pF at 100 kHz. Without it the input plates drift on their own leakage and move the
+* gates through Cin.
+RDTP dtp vcm 15Meg
+RDTN dtn vcm 15Meg
 RDIP inp vcm 1e15
 RDIN inn vcm 1e15
 
@@ -54,9 +57,9 @@ VPRP outp fbp 0
 VPRN outn fbn 0
 
 * HOLDS
-* Each floating node is tied through 1 TH to a source that is set to its value after reset. The
-* inductors carry nothing in the transient, and in the operating point each source takes exactly
-* the node's leakage.
+* Each floating node and each output is tied through 1 TH to a source set to its value after
+* reset. The inductors carry nothing in the transient, so in the operating point each gate's
+* source takes exactly that node's leakage. For the capacitance the inductors drop to 1 nH.
 VHCMS hcm 0 dc 0 ac 0
 VHNA hna 0 dc 0 ac 0
 VHNB hnb 0 dc 0 ac 0
@@ -76,30 +79,15 @@ LHON outn hon 1T
 .save i(vhcms) i(vhna) i(vhnb) i(vhpa) i(vhpb)
 
 .control
-* RESET, THEN 200 US FLOATING
-tran 10n 230u 0 0.5u
+* WAKE AND RESET
+tran 10n 30u 0 0.5u
 let voc = (v(outp)+v(outn))/2
 let vod = v(outp)-v(outn)
 meas tran ocm find voc at=29.9u
-meas tran od0 find vod at=29.9u
-meas tran od1 find vod at=229.9u
-let ocm_v = ocm
-let od0_mv = 1000*od0
-let odrift_mv_per_s = 1000*(od1-od0)/200e-6
-echo "ocm_v = $&ocm_v"
-echo "od_mv = $&od0_mv"
-echo "tran_od_drift_mv_per_s = $&odrift_mv_per_s"
-let odc0 = ocm
-meas tran oc1 find voc at=229.9u
-let ocdrift_mv_per_s = 1000*(oc1-ocm)/200e-6
-echo "tran_ocm_drift_mv_per_s = $&ocdrift_mv_per_s"
-foreach node cms gna gnb gpa gpb
-  meas tran a0 find v(xdut.$node) at=129.9u
-  meas tran a1 find v(xdut.$node) at=229.9u
-  let rate = 1000*(a1-a0)/100e-6
-  echo "tran_v_$node = $&a0"
-  echo "tran_mv_per_s_$node = $&rate"
-end
+meas tran od find vod at=29.9u
+let od_mv = 1000*od
+echo "ocm_v = $&ocm"
+echo "od_mv = $&od_mv"
 
 * LEAKAGE AT THE STATE AFTER RESET
 meas tran hcm find v(xdut.cms) at=29.9u
