@@ -71,6 +71,7 @@ XMAT AS VTL AE VSSA sky130_fd_pr__nfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6
 XMAE AE RST VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; amplifier off outside reset
 XSCM CMS RST AM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; late phase
 XSCL AM RSTL AO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCH AM RST_B VTL VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds AM near the tail gate level outside reset
 
 * RESET PHASES
 * Reset starts from outputs and CMS at VSSA. In the first 0.7 us (RSTE below half supply) the tail
@@ -97,16 +98,14 @@ XSEB PEB RSTE PSB VDDC sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58
 XMUB OUTP VCP PEB VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RESET
-* Gate switches are two devices in series and see almost no Vds while floating, to keep leakage low.
+* One switch a gate. A series pair leaves its inner node to its own junctions, which pull it
+* near VSSA, so the outer device then conducts with Vds of the full gate level and doubles the
+* gate's leakage at ff_hot.
 XSIP INP RST VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN INN RST VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNA1 GNA RST MNA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSNA2 MNA RST VGN VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSPA1 GPA RST MPA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSPA2 MPA RST VGP VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSNB1 GNB RST MNB VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSNB2 MNB RST VGN VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSPB1 GPB RST MPB VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSPB2 MPB RST VGP VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNA GNA RST VGN VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSPA GPA RST VGP VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNB GNB RST VGN VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSPB GPB RST VGP VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSOD OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 67 kOhm at 0.8 V at ss_cold
 .ends alcove_cta1

@@ -24,6 +24,8 @@ Bias and CTA1
 
 - **cta1_loop read a phase margin of 0 at every corner after its reset was lengthened to the sequencer's 22.5 us.** The .ac operating point had no DC path on the DTLNA stack nodes and the input plates. 1e15 Ohm resistors to VCM now give one. With the hold switch closed 0.5 us after the reset release, the outputs then went to the rail at tt and ss_cold; closed during reset, as in the first cut, the loop settles at every corner. The cause is not found and the case is listed in signoff/pending.
 
+- **Series reset switches doubled the gate leakage at ff_hot.** Each CTA1 gate was reset through two switches in series to keep their Vds small. After reset the inner node has only junctions, which pull it to about 80 mV, so the outer switch conducted 0.28 pA besides its own 0.32 pA junction, and a gate leaked 0.59 pA (cta1_leak, gmin 1e-15). Each gate now has one switch, and the inner node of the tail gate's late-phase switch is held on VTL outside reset. The leakage of a gate is now its one junction, 0.32 pA at ff_hot.
+
 Switch drivers and downconverter
 --------------------------------
 
