@@ -11,12 +11,12 @@ The PMOS inputs set the current (1 uA a side). The NMOS inputs share a tail devi
 We reset CTA1 with RST high as follows:
 
 - the input plates go to VCM;
-- each gate goes to its own level from a replica in the bias block, through two series switches;
+- each gate goes to its own level from a replica in the bias block, through one switch;
 - OUTP and OUTN are shorted together;
 - for the first 0.7 us (until RSTE, an RC copy of RST, passes half supply) CMS is tied to the outputs and a small current source biased from VCP lifts each output from VSSA;
 - for the rest of reset a small amplifier (about 0.3 uA, on only during reset) drives CMS until the output common mode equals VCMR.
 
-After reset every gate and CMS floats on its capacitors. The reset switches then see almost no Vds, which keeps their leakage low. The feedback and sense plates come out on FBP and FBN. The top level must tie FBP to OUTP and FBN to OUTN. The testbench breaks both loops at those pins.
+After reset every gate and CMS floats on its capacitors, and the junctions of the reset switches discharge them slowly (see the leakage section below). The feedback and sense plates come out on FBP and FBN. The top level must tie FBP to OUTP and FBN to OUTN. The testbench breaks both loops at those pins.
 
 .. list-table:: alcove_cta1 ports
    :header-rows: 1
@@ -169,9 +169,111 @@ The bias_start figures below are from the same CI run for start_us, and from dev
 
 At tt the CTA1 draws 1.86 uA after reset and the bias 0.51 uA. The power-down current of the three blocks, averaged over 10 us of transient with EN_A_B high, is 0.02 nA at ff_hot.
 
+Leakage of the floating nodes
+-----------------------------
+
+After reset GNA, GNB, GPA, GPB and CMS keep their charge for the whole reading. Each gate carries the drain junction of its reset switch, and CMS carries two (XSCM and XSDA, W = 1 um). In the fast model at 85 C a W = 0.5 um drain leaks 0.32 pA to the substrate whatever its Vds.
+
+The cta1_leak testbench wakes and resets CTA1 with its bias, power-down switches and loads as cta1_loop does, with gmin at 1e-15 S. It then holds each floating node and each output at its value after reset and reads the node's leakage from its holding source in an operating point, and the node's capacitance from a 1 kHz sweep with every other node held. The drift is the leakage over that capacitance, extrapolated to 1 s with the node open. The DTLNA stack on each input plate is returned to VCM through 15 MOhm, which stands for its refresh from the pins in every frame (0.67 pF at 100 kHz).
+
+.. list-table:: cta1_leak, schematic, one reset switch a gate
+   :header-rows: 1
+
+   * - Node
+     - tt: leakage (fA), drift in 1 s (mV)
+     - ss_cold
+     - ff_hot
+     - capacitance at tt, ss_cold, ff_hot (fF)
+   * - GNA, GNB
+     - -1.4, -3.7
+     - -0.67, -1.6
+     - -319, -975
+     - 369, 418, 327
+   * - GPA, GPB
+     - -1.5, -2.5
+     - -0.50, -0.71
+     - -320, -579
+     - 606, 710, 552
+   * - CMS
+     - -3.5, -5.1
+     - -1.2, -1.6
+     - -1064, -1684
+     - 695, 767, 632
+
+A negative leakage discharges the node. At tt and ss_cold the figures sit at the floor that gmin itself sets (1e-15 S across every junction, about 0.5 fA at these levels), so they are upper bounds.
+
+The first cut reset each gate through two switches in series. Their inner node has only junctions, which pull it to about 80 mV, so the outer switch conducted 0.28 pA of subthreshold current besides its junction, and each gate leaked 0.59 pA at ff_hot (1.8 V in 1 s on an NMOS gate). CMS leaked 1.47 pA through the same effect in its late-phase switch. Each gate now has one switch, whose source sits at the gate level, so its channel is off by about 0.6 V of Vgs. The inner node of the late-phase tail switch is held on VTL outside reset by XSCH.
+
+Noise
+~~~~~
+
+The leakage carries shot noise, 2qI, which the floating gate integrates. Referred to the macro's input, with two gates a side on Cin = 0.5 pF and the DTLNA gain of 7, the two sides give::
+
+    v^2 = 4 q (I_N + I_P) (1/f_low - 1/f_high) / (49 (2 pi Cin)^2)
+
+over 1 Hz to 1 kHz, so the low band edge dominates. With the leakage above this is 2.0 uV at tt (an upper bound), 1.4 uV at ss_cold and 29 uV at ff_hot (40 uV with the series pair). The dynamic-range budget leaves 3.1 uV after the array's 1.6 uV and CTA1's 2.8 uV, so at ff_hot the dynamic range would be about 54 dB.
+
+Candidates
+~~~~~~~~~~
+
+We worked five schemes through with the ff_hot leakage above. Noise is referred to the macro's input over 1 Hz to 1 kHz and R_in is the resistance that the scheme adds in parallel with the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scheme
+     - Operating point over a long reading
+     - Noise, tt and ff_hot (uV)
+     - R_in added
+   * - Gates float, one switch a gate (as built)
+     - lost at ff_hot (gates move 0.6 to 1 V/s)
+     - 2.0, 29
+     - none
+   * - Switched-capacitor DC path a gate: C_fr from the output against VCMR, C_ir from the input plate against VCM, C_ir = 5 C_fr
+     - kept
+     - 20, 23
+     - 4.5 GOhm
+   * - Reset in every half-frame gap: input plates on VCM, gates on their levels, outputs shorted
+     - kept
+     - 2.6, 2.8
+     - 2.9 MOhm
+   * - Reset switches in an isolated well held at the gate level
+     - lost, more slowly
+     - 2.0, 29
+     - none
+   * - Full reset every 10 ms with READY low
+     - kept, with gaps in the reading
+     - about 26, about 28
+     - none
+
+Notes on the numbers:
+
+- The switched-capacitor path gives a gain of 5 at DC as well as in band and turns the leakage into an output offset of I / (C_fr f_r). Holding that to 50 mV at ff_hot needs C_fr f_r of at least 6.4 pS (6.4 fF at 1 kHz), which puts the corner of the DC loop at 20 Hz. Each refresh leaves the kT/C of the small capacitor on the gate, but the gate sums about Cf/C_fr refreshes before the loop removes them, so in the end it carries the kT/C of its own node, about 1.2 kT/Cin a side, below the 20 Hz corner. A corner far enough below 1 Hz to move that out of the band lets the leakage put I / (2 pi Cf f_c) on the output, about 100 V at 0.01 Hz.
+- The half-frame reset leaves kT times the gate node's capacitance on each gate, white up to the 100 kHz Nyquist frequency, so 1% of it falls in the band. It answers the noise and the drift, but each hold then recharges Cin from VCM to the plate level through the stack, 8.75 fC a side at +5 mV, and that alone sets R_in near 2.9 MOhm.
+- A zero-biased junction still has 4qI_s of noise, so the isolated well does not change the noise. Its well also cannot follow the gate, which ends about 60 mV from its reset level after release at ff_hot, so the junction keeps most of its current.
+
+None of these holds the operating point, the dynamic range and R_in together at ff_hot. Only a reset in every half-frame takes both the leakage's shot noise and the reset noise out of the band, and it fails on R_in alone. With R_in at 28.9 MOhm at ff_hot today, at least 95.5% of the charge that each hold draws for Cin must come from somewhere other than the input for R_in to stay at 20 MOhm or more.
+
+Proposed scheme (not built)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We propose the half-frame reset together with a cancelling capacitor on each input plate, and bring it to a design review before it is built. It answers review cases S1 and D1. Until then the gates float, with one switch a gate, and we add no DC path, because the switched-capacitor path would cost about 20 uV at every corner to fix a drift that is large only at high temperature.
+
+- A new sequencer output, the frame reset, is high in cycles 0 and 8, the middle cycles of the gaps between holds (2 to 6 and 10 to 14). In it each gate goes to its level, OUTP and OUTN are shorted and the reset amplifier drives CMS, with the switches that the wake-up reset uses. The wake-up reset is unchanged.
+- A second output puts the input plates on VCM whenever neither stage holds (cycles 7 to 9 and 15 to 1). It meets the hold switches with the drivers' break-before-make of a few ns instead of an idle cycle, because with Cc in place (below) the plates must never float. This is an exception to the frame rule that an idle cycle separates two phases on one node.
+- Each hold then draws Cin (V_X - VCM) for the input plate, which equals Cf times the output's change. A capacitor Cc = (Cin + C_X) / 4 from the opposite output to each input plate returns it, where C_X is the plate's parasitic (about 15 fF: hold-switch and reset-switch junctions and wiring). For a differential signal the opposite output moves +5 times the plate's own step, so Cc delivers 4 Cc times that step. This is the input-capacitance cancellation that the specification names as later work, brought forward. Cc is about 2.7 units of 47 fF a side by this count.
+- The reset leaves kT times each gate node's capacitance (0.37 pF NMOS, 0.61 pF PMOS at tt), white up to the 100 kHz Nyquist frequency, which gives 2.6 uV at tt and 2.8 uV at ff_hot in band at the input. With the array's 1.6 uV and CTA1's 2.8 uV the total is 4.1 to 4.3 uV, so the dynamic range is 70.4 to 70.7 dB. The leakage's shot noise is reset every 5 us and drops out.
+- Cc also returns CTA1's output noise to the input plates. Its share of the input noise is not worked out yet, and the margin above is about 0.4 dB.
+- While a stack drives a plate, the plate's effective capacitance is the stack's 0.67 pF. A floating plate would have only the cancellation error left, a few fF, so the charge of about 10 fC that a hold switch leaves as it opens (review case S2) throws the plate until its VCM switch closes a few ns later. The output shows that as a spike in the gap.
+- A development run at tt checked the charge balance on a copy of CTA1 with the frame reset and the plate switches added, each stack modelled as 0.67 pF refreshed from its ideal level in the gaps, and +-17.5 mV a side behind it (the plate step for +-5 mV at the input). With Cc of 2.6 units a side the plate took 0.77 fC a hold for the 35 mV difference, against 10.7 fC without Cc, so 92.8% of the charge was returned. That is short of the 95.5% needed, so Cc must grow and its margin over the corners is not known yet. In the same run the output common mode held at 0.885 V over 16 half-frames, the plate reached 94% of the stack's level (57% without Cc) and the gain from the stack to the output was 4.48 instead of 5, which would take about 1 dB off the chain gain.
+- Power: the frame-reset line (about 70 fF at 1.8 V and 200 kHz) and the reset amplifier at 12.5% duty add about 0.12 uW.
+- The output returns to its reset level in cycles 0 and 8, so the output's valid window of review case S2 must be defined first, and every figure read in it.
+- Checks: a one-cycle reset that settles at ss_cold, cta1_leak at ff_hot started from the drift of one half-frame, cta1_loop with Cc in place, and chain, rin and wake at every corner.
+
 Open issues
 -----------
 
+- At ff_hot the PMOS gates drift about 58 mV in 0.1 s with the node open, which changes the input devices' current severalfold within a short reading, and their leakage's shot noise is about 29 uV at the macro's input there (see the leakage section). No scheme is chosen yet.
 - A reset of 2.5 us alone did not settle at ss_cold: the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from EN through the bias wait (22.5 us), which settles at every corner.
 - With the DTLNA hold closed 0.5 us after the reset release instead of during reset, the cta1_loop outputs went to the rail at tt and ss_cold. The cause is not found; the whole-macro benches, whose first hold comes 3.75 us after the release, wake normally.
 - The reset common-mode loop rings at tt during reset, though it has settled by release.
