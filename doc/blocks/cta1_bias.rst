@@ -249,7 +249,7 @@ We worked five schemes through with the ff_hot leakage above. Noise is referred 
 Notes on the numbers:
 
 - The switched-capacitor path gives a gain of 5 at DC as well as in band and turns the leakage into an output offset of I / (C_fr f_r). Holding that to 50 mV at ff_hot needs C_fr f_r of at least 6.4 pS (6.4 fF at 1 kHz), which puts the corner of the DC loop at 20 Hz. Each refresh leaves the kT/C of the small capacitor on the gate, but the gate sums about Cf/C_fr refreshes before the loop removes them, so in the end it carries the kT/C of its own node, about 1.2 kT/Cin a side, below the 20 Hz corner. A corner far enough below 1 Hz to move that out of the band lets the leakage put I / (2 pi Cf f_c) on the output, about 100 V at 0.01 Hz.
-- The half-frame reset leaves kT times the gate node's capacitance on each gate, white up to the 100 kHz Nyquist frequency, so 1% of it falls in the band. It answers the noise and the drift, but each hold then recharges Cin from VCM to the plate level through the stack, 8.75 fC a side at +5 mV, and that alone sets R_in near 2.9 MOhm.
+- The half-frame reset leaves kT times the gate node's capacitance on each gate, white up to the 100 kHz Nyquist frequency, so 1% of it falls in the band. It answers the noise and the drift, but each hold then recharges Cin from VCM to the plate level through the stack, 8.75 fC a side at +5 mV, and that alone sets R_in near 2.9 MOhm (4.7 MOhm in the development runs below, where the plate reaches only about half of its level).
 - A zero-biased junction still has 4qI_s of noise, so the isolated well does not change the noise. Its well also cannot follow the gate, which ends about 60 mV from its reset level after release at ff_hot, so the junction keeps most of its current.
 
 None of these holds the operating point, the dynamic range and R_in together at ff_hot. Only a reset in every half-frame takes both the leakage's shot noise and the reset noise out of the band, and it fails on R_in alone. With R_in at 28.9 MOhm at ff_hot today, at least 95.5% of the charge that each hold draws for Cin must come from somewhere other than the input for R_in to stay at 20 MOhm or more.
@@ -263,9 +263,10 @@ We propose the half-frame reset together with a cancelling capacitor on each inp
 - A second output puts the input plates on VCM whenever neither stage holds (cycles 7 to 9 and 15 to 1). It meets the hold switches with the drivers' break-before-make of a few ns instead of an idle cycle, because with Cc in place (below) the plates must never float. This is an exception to the frame rule that an idle cycle separates two phases on one node.
 - Each hold then draws Cin (V_X - VCM) for the input plate, which equals Cf times the output's change. A capacitor Cc = (Cin + C_X) / 4 from the opposite output to each input plate returns it, where C_X is the plate's parasitic (about 15 fF: hold-switch and reset-switch junctions and wiring). For a differential signal the opposite output moves +5 times the plate's own step, so Cc delivers 4 Cc times that step. This is the input-capacitance cancellation that the specification names as later work, brought forward. Cc is about 2.7 units of 47 fF a side by this count.
 - The reset leaves kT times each gate node's capacitance (0.37 pF NMOS, 0.61 pF PMOS at tt), white up to the 100 kHz Nyquist frequency, which gives 2.6 uV at tt and 2.8 uV at ff_hot in band at the input. With the array's 1.6 uV and CTA1's 2.8 uV the total is 4.1 to 4.3 uV, so the dynamic range is 70.4 to 70.7 dB. The leakage's shot noise is reset every 5 us and drops out.
-- Cc also returns CTA1's output noise to the input plates. Its share of the input noise is not worked out yet, and the margin above is about 0.4 dB.
+- Cc also returns CTA1's output noise to the input plates, while the frame reset samples CTA1's own flicker noise every 5 us and should take most of it out of the band. Neither is worked out yet, and the margin above is about 0.4 dB.
 - While a stack drives a plate, the plate's effective capacitance is the stack's 0.67 pF. A floating plate would have only the cancellation error left, a few fF, so the charge of about 10 fC that a hold switch leaves as it opens (review case S2) throws the plate until its VCM switch closes a few ns later. The output shows that as a spike in the gap.
-- A development run at tt checked the charge balance on a copy of CTA1 with the frame reset and the plate switches added, each stack modelled as 0.67 pF refreshed from its ideal level in the gaps, and +-17.5 mV a side behind it (the plate step for +-5 mV at the input). With Cc of 2.6 units a side the plate took 0.77 fC a hold for the 35 mV difference, against 10.7 fC without Cc, so 92.8% of the charge was returned. That is short of the 95.5% needed, so Cc must grow and its margin over the corners is not known yet. In the same run the output common mode held at 0.885 V over 16 half-frames, the plate reached 94% of the stack's level (57% without Cc) and the gain from the stack to the output was 4.48 instead of 5, which would take about 1 dB off the chain gain.
+- Development runs checked the charge balance on a copy of CTA1 with the frame reset and the plate switches added. Each stack was modelled as 0.67 pF refreshed from its ideal level in the gaps, with +-17.5 mV a side behind it (the plate step for +-5 mV at the input). Without Cc each hold drew 10.7, 11.6 and 9.9 fC for the 35 mV difference at tt, ss_cold and ff_hot, and the plate reached only about half of the stack's level. With Cc of 2.68 units a side the residue was 0.05%, 8.9% (too little Cc) and 3.1% (too much). If the pins supply exactly the plate's charge, that gives R_in above 1 GOhm, 36.6 MOhm and 24.6 MOhm in parallel with today's figures at the three corners. If the series stack draws more from the pins when it samples again, the margin at ff_hot shrinks by that factor, which is not known yet.
+- The output now starts from its reset level in every half-frame, and the plate follows the output through Cc, so the two settle together. In the same runs the time constant was about 1.1 us at tt against 0.5 us without Cc, and at the end of the hold the gain from the stack to the output was 4.71 at tt and 4.22 at ss_cold instead of 5. The downconverter samples earlier still (cycles 3 and 4), when the output was at about 80% of its settled value at tt. CTA1 therefore needs two to three times its bandwidth, or the downconverter's phases must move later in the hold. At three times the current CTA1 would add about 7 uW, which the 12 uW power row cannot take, so the frame timing is the first knob. The output common mode held at 0.885 to 0.889 V over 16 half-frames at every corner.
 - Power: the frame-reset line (about 70 fF at 1.8 V and 200 kHz) and the reset amplifier at 12.5% duty add about 0.12 uW.
 - The output returns to its reset level in cycles 0 and 8, so the output's valid window of review case S2 must be defined first, and every figure read in it.
 - Checks: a one-cycle reset that settles at ss_cold, cta1_leak at ff_hot started from the drift of one half-frame, cta1_loop with Cc in place, and chain, rin and wake at every corner.
