@@ -219,11 +219,14 @@ def stage_switches(path, stage):
 COLUMN_CAPS = [("A", 1), ("B", 1), ("B", 2), ("A", 2), ("A", 3), ("B", 3)]
 
 # Each stage's lines run in stack order, so neighbours are either one capacitor or shorted in
-# hold; VSSA shields border every stage, so all four see the same neighbours.
-main_tracks = ["INP", "INN", "pc2", "pc3", "X"]
-for group in ("PA", "NA", "PB", "NB"):
-    main_tracks.append("shield" + group)
-    main_tracks += [f"{group}.{plate}{k}" for k in (1, 2, 3) for plate in "bt"]
+# hold. Stages pair up b1 to b1 (PA with NB, PB with NA), because those two plates sit on the
+# same pin in every phase and their coupling draws no charge. Only the t3 ends meet a VSSA shield.
+main_tracks = ["pc3", "INP", "INN", "pc2", "X"]
+stack = [f"{plate}{k}" for k in (1, 2, 3) for plate in "bt"]
+for pair in (("PA", "NB"), ("PB", "NA")):
+    main_tracks.append("shield" + pair[0])
+    main_tracks += [f"{pair[0]}.{line}" for line in reversed(stack)]
+    main_tracks += [f"{pair[1]}.{line}" for line in stack]
 main_tracks.append("shield")
 merged = {"pc2p": "pc2", "pc2n": "pc2", "pc3p": "pc3", "pc3n": "pc3", "XP": "X", "XN": "X"}
 for i, net in enumerate(main_tracks):
