@@ -53,13 +53,15 @@ Each 2 pF capacitor is drawn as two 15.75 um by 31.5 um units, which netgen merg
 - Columns 0 to 5 from the edge carry C1 of A, C1 of B, C2 of B, C2 of A, C3 of A and C3 of B. This keeps the tracks of stages A and B close in length.
 - A ring of 32 dummy units, with both plates on VSSA, surrounds the active units. A met2 VSSA ring lies under their plate extensions.
 
-In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. A VSSA shield runs on both sides of every stage, so all four stages see the same neighbours. Below the tracks lie the 48 switches in one row with a substrate tap and the six phase lines. Switches are placed only where no unit's drop passes.
+In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. The stages are paired b1 to b1, PA with NB and PB with NA, because those two plates are on the same pin in every phase (INN while stage A holds, INP while stage B holds), so their coupling draws no charge. A VSSA shield lies only between the t3 ends of the pairs. No bottom-plate track runs beside VSSA, and all four stages see the same neighbours. The inputs lie between the two precharge tracks (pc3, INP, INN, pc2), so INP and INN have the same neighbours too. Below the tracks lie the 48 switches in one row with a substrate tap and the six phase lines. Switches are placed only where no unit's drop passes.
 
 The precharge groups lie below the main array on one shared VSSA bottom plate. C_PC3 is in common centroid (P N N P). A single bank unit has no centroid to share with its partner, so the bank units sit in mirror pairs about the axis, largest innermost, with an 8 um dummy unit at each end. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
 
 Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. A bottom-plate reset to a new VCM port would add one nfet on each of the 12 bottom-plate nodes, a VCM track and a phase line, which make the channel about 1.4 um taller. This has not been tried.
 
-.. list-table:: Extracted capacitance to VSSA (Magic, fF)
+The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Pair the channel's b1 tracks across stages and paths so that no bottom-plate track runs beside a shield, and put the inputs between the precharge tracks".
+
+.. list-table:: Extracted capacitance to VSSA (fF)
    :header-rows: 1
 
    * - Node
@@ -68,27 +70,47 @@ Ports are labelled on met1 at the left and right edges (XN and PCN on the right,
      - NA
      - NB
    * - b1
-     - 41.6
-     - 36.3
-     - 41.9
-     - 36.5
-   * - b2
-     - 21.8
-     - 24.1
-     - 22.3
+     - 28.4
      - 24.5
+     - 29.0
+     - 23.7
+   * - b2
+     - 21.9
+     - 23.8
+     - 22.5
+     - 23.2
    * - b3
-     - 21.2
-     - 22.3
+     - 21.0
      - 21.7
-     - 22.6
+     - 22.0
+     - 21.3
    * - t1, t2, t3
-     - 15.5, 7.7, 9.7
-     - 10.4, 10.8, 11.1
-     - 15.8, 8.1, 10.0
-     - 10.6, 11.0, 11.3
+     - 15.4, 7.8, 9.3
+     - 10.2, 10.6, 10.6
+     - 15.8, 8.3, 9.8
+     - 9.7, 10.3, 10.4
 
-The six bottom plates of the P path total 167.3 fF and those of the N path 169.5 fF. XP and XN each have 9.8 fF. b1 is larger than the 23 fF once estimated because its track sits next to a shield and, in stage A, spans the whole array. Note that Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF a unit, so each extracted Cs has about 92 fF (4.6%) in parallel that the kit's MIM model already holds.
+.. list-table:: Extracted capacitance to VSSA of the shared nodes (fF)
+   :header-rows: 1
+
+   * - XP, XN
+     - INP, INN
+     - pc2p, pc2n
+     - pc3p, pc3n
+     - PCP, PCN
+   * - 9.8, 9.8
+     - 7.9, 8.0
+     - 12.8, 13.6
+     - 33.6, 34.1
+     - 7.2, 7.2
+
+The six bottom plates of the P path total 141.3 fF and those of the N path 141.7 fF. Weighted by their swing in hold (b1 + 2 b2 + 3 b3), stage A carries 135 fF and stage B 137 fF on the P path. The met3 plates of a capacitor's two units alone come to about 21 fF (area and edge), so b2, b3 and stage B's b1 are close to that floor.
+
+In the first drawing b1 ran beside a shield for its whole length and had 36 to 42 fF, and INP, with no neighbour on its lower side, had 14.0 fF against 7.9 fF on INN.
+
+C1 of stage A has both its units in the edge columns, next to the side dummies, whose plates are VSSA. Its b1 and t1 therefore carry about 4 fF more than stage B's. Every capacitor has one unit in column c and the other in column 11 - c, so one capacitor of each path always sits at the edge, and another order only moves the excess (with C2 of stage A at the edge, its b2 had 30.0 fF). Moving the side dummies 3 um further out saved 0.9 fF and was not kept. The switches sit at the centre of the channel, which every capacitor's tracks cross anyway, so placing them near their own units would not shorten any track.
+
+Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF a unit, so each extracted Cs has about 92 fF (4.6%) in parallel that the kit's MIM model already holds. The kit's Magic tech file places the MIM planes after all metals in its plane order, so the capm top plate does not screen met4 from met3 during extraction, and the overlap is counted at 84 aF/um2 plus 70.5 aF/um of met4 edge. On silicon the top plate, which is at the potential of met4, screens that field. The kit's own Magic generator for cap_mim_m3_1 covers the whole contact area with met4 (contact coverage 100% by default), and under these rules met4 strips over the via3 columns would trade the area term for an edge term of about the same size. Only a single narrow contact strip would remove most of it, and then the top plate current spreads through capm, whose resistance the model does not hold. The drawing therefore keeps full met4.
 
 .. list-table:: array_gain, extracted layout (dB, limit 15.02 to 18.02)
    :header-rows: 1
@@ -96,8 +118,8 @@ The six bottom plates of the P path total 167.3 fF and those of the N path 169.5
    * - tt
      - ss_cold
      - ff_hot
-   * - 17.18
-     - 16.80
-     - 17.18
+   * - 17.21
+     - 16.81
+     - 17.21
 
 The same bench gives 17.69 dB at tt on the schematic with no wire loads. The drawn array covers 49,915 um2 (254 um by 196 um).
