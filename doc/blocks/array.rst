@@ -106,6 +106,8 @@ The figures below are from the netlist that ``signoff run signoff/alcove_array.t
 
 The six bottom plates of the P path total 141.3 fF and those of the N path 141.7 fF. Weighted by their swing in hold (b1 + 2 b2 + 3 b3), stage A carries 135 fF and stage B 137 fF on the P path. The met3 plates of a capacitor's two units alone come to about 21 fF (area and edge), so b2, b3 and stage B's b1 are close to that floor.
 
+On this array the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin``, extracted array, other blocks as schematics) gives 10.9 MOhm, against 10.7 MOhm on the first drawing. The charge a plate returns grows with its swing in hold, so b1 is the weakest lever, and b2 and b3 are already near the floor. Two runs of the same bench on edited copies of the extracted netlist show where the rest lies: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm. Coupling between the channel's tracks and between neighbouring units therefore costs about as much as the plates do.
+
 In the first drawing b1 ran beside a shield for its whole length and had 36 to 42 fF, and INP, with no neighbour on its lower side, had 14.0 fF against 7.9 fF on INN.
 
 C1 of stage A has both its units in the edge columns, next to the side dummies, whose plates are VSSA. Its b1 and t1 therefore carry about 4 fF more than stage B's. Every capacitor has one unit in column c and the other in column 11 - c, so one capacitor of each path always sits at the edge, and another order only moves the excess (with C2 of stage A at the edge, its b2 had 30.0 fF). Moving the side dummies 3 um further out saved 0.9 fF and was not kept. The switches sit at the centre of the channel, which every capacitor's tracks cross anyway, so placing them near their own units would not shorten any track.
