@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - +5 mV through 100 kOhm a side at tt: with Cin = 1 pF each hand-over moved CTA1's input 40% of the way and 1% was reached 124 us after EN (151 to 171 us after a reading at -20 mV).
      - high
      - Cin = 0.5 pF and Cf = 100 fF, both stages sample through the bias wait, CTA1 reset for 4 cycles after it, sampling 6 cycles and holds 5.
-     - wake at every corner with 100 kOhm a side, with its second case after a reading at -20 mV (80 us at tt)
+     - wake at every corner with 100 kOhm a side, with its second case after a reading at -20 mV
    * - R3
      - A 0.25 ms rin run left 2 to 7 fC a frame of settling in its windows against 1 to 5 fC of signal, so 90 MOhm read as 12 to 22 MOhm.
      - high
      - Each polarity settles before a 2-frame window (16 frames after the step) and the bench fails when the last two frame charges of a window differ by more than 0.1 fC.
-     - rin_check at every corner: the rin windows, time step and tolerances on a known 50 MOhm across the input (goal 45 to 55 MOhm); rin raises on an unsettled window; pytest cases of a known current plus a decaying transient. The check with the window moved by 3 frames has not been run.
+     - rin_check at ss_cold (the only corner it runs at): the rin windows, time step and tolerances on a known 50 MOhm across the input (row 45 to 55 MOhm); rin raises on an unsettled window; pytest cases of a known current plus a decaying transient. The check with the window moved by 3 frames has not been run.
    * - R4
      - M = 4 gave precharge lines of +-175 mV, and with the typical code at cap high R_in turned negative.
      - high
@@ -52,3 +52,103 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - high
      - Still open. A refresh of the gate levels during a reading, with READY low until the output resettles, is not built yet.
      - listed in signoff/pending
+
+Review of the first landing
+---------------------------
+
+The whole macro as first-cut transistors was read again for faults between the blocks, with a few short runs of its own (a reset switch's leakage, the phases against the output, a full-scale tone, R_in at three crossings). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - At ff_hot a reset switch's drain junction leaks about 0.3 pA, which moves a floating CTA1 gate by hundreds of mV in 1 s, and its shot noise on the gate is in band.
+     - high
+     - Still open. The first cut's two-switch gate reset doubled the leakage through its collapsed inner node, so each gate now has one switch (0.32 pA at ff_hot, -0.98 V in 1 s on an NMOS gate, against 0.59 pA before). Five schemes were worked through with the measured leakage (CTA1 notes, section on leakage), and none holds bias, dynamic range and R_in together at ff_hot. A sixth, a half-frame reset with an input-plate cancelling capacitor, was reviewed before it was built and fails three rows (cases C1 to C6 below), so it is not built.
+     - cta1_leak at every corner with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node); signoff/pending row cta1_gate_drift
+   * - S2
+     - The output steps by about 3% when a hold opens, with the sign of the signal, so gain, THD and wake depended on when they were read.
+     - high
+     - Explained, not removed. The step is the charge that the hold switches release onto CTA1's input plates as they open, plus the charge of the other stage's sampling switches, which open on the same edge. Ending each hold a cycle earlier cut the step from 2.8 to 3.1% to 2.0% at tt, but lowered R_in from 10.7 to 9.6 MOhm, so the timing was kept. The output's valid window is the last cycle of each hold (README, Timing), and chain, rin, wake and thd read every figure 50 ns before its end.
+     - row valid_ripple (rin.ripple_pct, at most 0.25%, at every corner and in the mismatch samples); the two development runs of rin at tt named here
+   * - S3
+     - A supply ramp or a dip with EN high leaves CTA1 unreset and READY high over railed outputs.
+     - high
+     - EN is specified low until VDDA, VDDD and CLK are valid, and a dip with EN high needs EN low for two cycles afterwards (README, Timing). No power-on reset is built.
+     - wake's first case ramps both supplies over 100 us with EN low and CLK running; rows wake and wake_ready
+   * - S4
+     - The downconv testbench loaded each line with a third of its real capacitance.
+     - medium
+     - See the downconverter notes.
+     - downconv with the array's precharge groups at codes 0 and 15; row downconv_settle
+   * - S5
+     - Wake at ss_cold equalled the limit at 10 us resolution, and nothing checked READY against the output.
+     - medium
+     - Wake is read at every valid window (5 us resolution), each case against its own settled value. The wake-up is one frame shorter (the CTA1 reset ends at E21 instead of E37), which the cta1_loop development runs with a 13.75 us reset showed to be enough at tt and ss_cold. READY follows the output.
+     - rows wake, wake_margin (at most 80 us) and wake_ready (error at the first valid window after READY, at most 1%), at every corner and at the crossings
+   * - S6
+     - THD at 40 mVpp was 3.5 dB from the limit at tt, read at the end of each hold.
+     - medium
+     - See the full-scale linearity notes in the downconverter notes.
+     - thd at every corner, row thd_transistors (at most -56 dBc)
+   * - S7
+     - The R_in null moves 3 to 5 codes between corners.
+     - medium
+     - See the array notes.
+     - rin at every corner and at the crossings (make crossings), the trim search on the extracted array
+   * - S8
+     - The review table said rin_check runs at every corner, the chain deck gave 1 mV a side for a 0.5 mV amplitude, README did not say that wake was read from frame averages, and CTA1's notes said two series switches keep the leakage low.
+     - low
+     - Each is corrected: rin_check runs at ss_cold alone, the deck says 0.5 mV, wake is read at the valid windows and README says so, and CTA1 now has one switch a gate for the reason given in its notes.
+     - this table, the chain deck, README and the CTA1 notes
+
+Review of the half-frame reset proposal
+---------------------------------------
+
+The scheme in the CTA1 notes (a gate reset in cycles 0 and 8, input plates on VCM outside the holds, and a cancelling capacitor Cc from each output to the opposite input plate) was reviewed before it was built by a reader given only the specification and the changed plan, who worked each case by arithmetic and an ideal charge model. It is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Each half-circuit is a 7:1 capacitive transformer, so the pins supply 7 times the plate's charge: with the plate residues of the development runs R_in is 6.6 MOhm at ss_cold and 12.9 MOhm at ff_hot.
+     - high
+     - The residue would have to stay at 1.1% or less at every corner, against 8.9% and 3.1% measured. Not built.
+     - no run; the arithmetic is in the reviewer's case
+   * - C2
+     - With Cc in place noise injected at CTA1 returns through Cc to the plate, so the gate reset's charge refers to the input 1.97 times larger, CTA1's noise 1.65 times, and the plate switch adds its own kT/C: DR 65.8 dB at tt and 65.0 dB at ff_hot.
+     - high
+     - A larger Cs or Cin, or a true autozero, would be needed. Not built.
+     - no run
+   * - C3
+     - At ss_cold the stack-to-output gain reaches 4.22 only at the last instant of the hold (29.16 dB for the chain), and the output is within 1% of its end value for about 100 ns.
+     - high
+     - CTA1 would need 2 to 2.5 times its bandwidth. Not built.
+     - no run
+   * - C4
+     - The downconverter samples an output 67 to 82% settled, which moves the precharge by 14 to 18% between corners.
+     - medium
+     - Not built.
+     - no run
+   * - C5
+     - Cc of 2.74 units cannot be drawn from whole units, moves apart from Cin at the cap corners, and a floating plate has a loop gain of 1 or more.
+     - medium
+     - One unit cell for Cin, Cf and Cc with a trim, plates on VCM in every state. Not built.
+     - no run
+   * - C6
+     - The feedback factor falls to 0.61 times, so HD3 rises about 4 dB, and an unsettled reading turns amplitude-dependent settling into HD3.
+     - medium
+     - Not built.
+     - no run

@@ -41,13 +41,19 @@ The wake figure is read from 10 us frame averages, so its resolution is 10 us; a
 |---|---|---|---|
 | INP, INN | in | VCM +- 20 mV | Differential input, full scale 40 mVpp |
 | VCM | in | 0.45 V | Input common mode; reference of the precharge lines and of CTA1's input plates |
-| OUTP, OUTN | out | common mode 0.84 to 0.95 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load |
+| OUTP, OUTN | out | common mode 0.84 to 0.95 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load; valid in the window below |
 | CLK | in | VDDD | 1.6 MHz |
-| EN | in | VDDD | High wakes the macro; low resets the sequencer and powers down |
+| EN | in | VDDD | Low until VDDA, VDDD and CLK are valid; high wakes the macro; low resets the sequencer and powers down |
 | TRIM0 to TRIM3 | in | VDDD | Static precharge code; 0 is untrimmed |
-| READY | out | VDDD | High once the wake-up ends, 136 cycles (85 us) after EN is synchronised |
+| READY | out | VDDD | High from CLK edge E131, 82 us after EN, once the output has settled |
 | VDDA, VSSA | supply | 1.62 to 1.98 V | Analog blocks and switch drivers |
 | VDDD, VSSD | supply | VDDA +- 0.1 V | Sequencer |
+
+## Timing
+
+Count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. The output holds one value per half-frame over the last cycle of each hold, the CLK cycle that ends at every eighth edge E8m from E32 on. This is the valid window, and the ADC should sample at its end. Over the window the differential output stays within 0.25% of its final value (row valid_ripple). Outside it the output steps by about 3% when a hold opens, because the hold switches release their channel charge onto CTA1's input plates, and spikes at the start of the downconverter's series phase. Every figure in this project is read 50 ns before the end of a valid window.
+
+The wake-up runs from E0: two synchroniser cycles, the bias and the CTA1 reset until E21, both stages sampling until E24, the first hold from E27, and READY from E131. EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops start in an unknown state and the macro has no power-on reset. The wake bench ramps both supplies over 100 us with EN low and CLK running before EN rises. The macro does not detect a supply dip. After any dip of VDDA or VDDD below 1.62 V with EN high, the MCU must hold EN low for at least two CLK cycles and wait for READY again; until then the outputs and READY carry no meaning.
 
 ## Using it
 
