@@ -218,15 +218,14 @@ def stage_switches(path, stage):
 # Columns 0 to 5 carry A1 B1 B2 A2 A3 B3, which evens out the wire on stages A and B.
 COLUMN_CAPS = [("A", 1), ("B", 1), ("B", 2), ("A", 2), ("A", 3), ("B", 3)]
 
-# A stage's lines run b1 t1 t2 b2 b3 t3. Every neighbour of a bottom-plate line is then its own
-# top plate or a plate that shares its pin in sampling (t1 t2 and b2 b3 only load C2 in hold), so
-# no coupling draws charge from the pins. Stages pair up b1 to b1 (PA with NB, PB with NA),
-# because those two plates sit on the same pin in every phase.
+# Each stage's lines run in stack order, so neighbours are either one capacitor or shorted in
+# hold. Stages pair up b1 to b1 (PA with NB, PB with NA), because those two plates sit on the
+# same pin in every phase and their coupling draws no charge.
 # The precharge nets jump when DP rises in the last cycle of a hold. Their lines lie low in the
 # channel, between VSSA shields, so that their drops are short and every wire of theirs crosses
 # INP and INN alike. The inputs lie between two shields and the outputs between two more.
 main_tracks = ["shield0", "INP", "INN", "shield1", "pc2", "pc3", "shield2", "X"]
-stack = ["b1", "t1", "t2", "b2", "b3", "t3"]
+stack = [f"{plate}{k}" for k in (1, 2, 3) for plate in "bt"]
 for pair in (("PA", "NB"), ("PB", "NA")):
     main_tracks.append("shield" + pair[0])
     main_tracks += [f"{pair[0]}.{line}" for line in reversed(stack)]
