@@ -11,7 +11,8 @@ DTLNA array and precharge
 - **R_in of -131 MOhm at ss_cold with the code chosen at typical.** With the charge model's guard of four codes (code 1), R_in was 48.5 MOhm at tt and 38.6 MOhm at ff_hot but negative at ss_cold: there the null moved about 2.7 codes toward over-compensation, against one code in the model. The guard is now five codes, which gives code 0 and 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot. The margin at ff_hot is thin, and a design whose null moves less between corners is still to be found.
 
 - **Extracted gain 0.7 dB below the schematic.** In the first drawing the channel's tracks ran in pairs of P and N nets, so long tracks of different capacitors lay side by side and coupled 3 to 7 fF each, which the stack charges in hold. The array gave 16.95 dB at tt against 17.69 dB on the schematic. Each stage's tracks now run in stack order, where every neighbour is the same capacitor or is shorted in hold, and the gain is 17.18 dB.
-- **b1 of PA had 14 fF less than b1 of NA.** With shields only between stages, PA's b1 lay next to the output track and NA's next to a VSSA shield. A shield on both sides of every stage made the P and N bottom plates equal within 0.5 fF.
+- **b1 of PA had 14 fF less than b1 of NA.** With shields only between stages, PA's b1 lay next to the output track and NA's next to a VSSA shield. A shield on both sides of every stage made the P and N bottom plates equal within 0.5 fF. A later drawing dropped those shields and pairs the stages b1 to b1 instead, which keeps the P and N plates equal within 1 fF with no bottom-plate track beside VSSA.
+- **valid_ripple of 0.42% on the extracted array (limit 0.25%).** DP rises at the start of the last cycle of each hold and the precharge nodes jump, pc2 further than pc3. The channel ran pc3, INP, INN, pc2, so INP coupled 14.5 fF to pc3p and pc3n and INN 14.4 fF to pc2p and pc2n, and XP and XN lay beside pc2p and pc2n (7.1 fF each). The inputs took a differential kick that the holding stack passed to the output, which then settled through the whole valid window. The inputs and the outputs now each lie between VSSA shields, and the precharge tracks sit low in the channel, so every precharge wire crosses INP and INN alike. The couplings fell to 0.18 to 0.22 fF, and the ripple to 0.084% at tt.
 - **Off-grid vias on the dummy ties.** Via centres at a quarter of a unit's width fell between 5 nm grid points, and rounding each edge apart gave 0.195 um vias (via2.1a, via3.1). Centres are now snapped before the via is sized.
 
 Bias and CTA1

@@ -53,13 +53,15 @@ Each 2 pF capacitor is drawn as two 15.75 um by 31.5 um units, which netgen merg
 - Columns 0 to 5 from the edge carry C1 of A, C1 of B, C2 of B, C2 of A, C3 of A and C3 of B. This keeps the tracks of stages A and B close in length.
 - A ring of 32 dummy units, with both plates on VSSA, surrounds the active units. A met2 VSSA ring lies under their plate extensions.
 
-In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. The stages are paired b1 to b1, PA with NB and PB with NA, because those two plates are on the same pin in every phase (INN while stage A holds, INP while stage B holds), so their coupling draws no charge. A VSSA shield lies only between the t3 ends of the pairs. No bottom-plate track runs beside VSSA, and all four stages see the same neighbours. The inputs lie between the two precharge tracks (pc3, INP, INN, pc2), so INP and INN have the same neighbours too. Below the tracks lie the 48 switches in one row with a substrate tap and the six phase lines. Switches are placed only where no unit's drop passes.
+In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. The stages are paired b1 to b1, PA with NB and PB with NA, because those two plates are on the same pin in every phase (INN while stage A holds, INP while stage B holds), so their coupling draws no charge. No bottom-plate track runs beside VSSA, and all four stages see the same neighbours. Below the tracks lie the 48 switches in one row with a substrate tap and the six phase lines. Switches are placed only where no unit's drop passes.
+
+The lowest eight tracks carry the nets that must not couple unequally into the inputs or the outputs. From the switch row upward they are a VSSA shield, INP, INN, a shield, the precharge lines (pc2p and pc3p left of the axis, pc2n and pc3n right of it), a shield, the outputs (XP left, XN right) and the shield below the first stage pair. The precharge nets jump when DP rises at the start of the last cycle of each hold, so the inputs and outputs each lie between two shields. Because the precharge tracks are low, their drops from the switches are short, and every wire of theirs that crosses one input track crosses the other as well. The outputs' shields add about 7 fF to VSSA on XP and XN, in place of the same coupling to pc2p and pc2n.
 
 The precharge groups lie below the main array on one shared VSSA bottom plate. C_PC3 is in common centroid (P N N P). A single bank unit has no centroid to share with its partner, so the bank units sit in mirror pairs about the axis, largest innermost, with an 8 um dummy unit at each end. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
 
 Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. A bottom-plate reset to a new VCM port would add one nfet on each of the 12 bottom-plate nodes, a VCM track and a phase line, which make the channel about 1.4 um taller. This has not been tried.
 
-The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Pair the channel's b1 tracks across stages and paths so that no bottom-plate track runs beside a shield, and put the inputs between the precharge tracks".
+The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Return each stage's tracks to stack order, which draws as little from the pins as the other order and keeps C2 free of hold loads".
 
 .. list-table:: Extracted capacitance to VSSA (fF)
    :header-rows: 1
@@ -70,25 +72,25 @@ The figures below are from the netlist that ``signoff run signoff/alcove_array.t
      - NA
      - NB
    * - b1
-     - 28.4
+     - 29.2
+     - 25.2
+     - 29.8
      - 24.5
-     - 29.0
-     - 23.7
    * - b2
-     - 21.9
-     - 23.8
-     - 22.5
-     - 23.2
+     - 22.8
+     - 24.6
+     - 23.4
+     - 24.1
    * - b3
-     - 21.0
-     - 21.7
-     - 22.0
-     - 21.3
+     - 21.9
+     - 22.5
+     - 22.8
+     - 22.1
    * - t1, t2, t3
-     - 15.4, 7.8, 9.3
-     - 10.2, 10.6, 10.6
-     - 15.8, 8.3, 9.8
-     - 9.7, 10.3, 10.4
+     - 16.0, 8.4, 9.8
+     - 10.9, 11.2, 11.2
+     - 16.5, 8.9, 10.4
+     - 10.3, 10.9, 11.0
 
 .. list-table:: Extracted capacitance to VSSA of the shared nodes (fF)
    :header-rows: 1
@@ -98,15 +100,50 @@ The figures below are from the netlist that ``signoff run signoff/alcove_array.t
      - pc2p, pc2n
      - pc3p, pc3n
      - PCP, PCN
-   * - 9.8, 9.8
-     - 7.9, 8.0
-     - 12.8, 13.6
-     - 33.6, 34.1
+   * - 17.4, 17.4
+     - 24.7, 24.8
+     - 20.0, 20.8
+     - 37.8, 38.3
      - 7.2, 7.2
 
-The six bottom plates of the P path total 141.3 fF and those of the N path 141.7 fF. Weighted by their swing in hold (b1 + 2 b2 + 3 b3), stage A carries 135 fF and stage B 137 fF on the P path. The met3 plates of a capacitor's two units alone come to about 21 fF (area and edge), so b2, b3 and stage B's b1 are close to that floor.
+The six bottom plates of the P path total 146.2 fF and those of the N path 146.6 fF. Weighted by their swing in hold (b1 + 2 b2 + 3 b3), stage A carries 140 fF and stage B 142 fF on the P path. The met3 plates of a capacitor's two units alone come to about 21 fF (area and edge), so b2, b3 and stage B's b1 are close to that floor. Every drop that crosses the three lower shields adds to its node's capacitance, which is why these figures are 1 to 2 fF above those of the drawing before.
 
-On this array the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin``, extracted array, other blocks as schematics) gives 10.9 MOhm, against 10.7 MOhm on the first drawing. The charge a plate returns grows with its swing in hold, so b1 is the weakest lever, and b2 and b3 are already near the floor. Two runs of the same bench on edited copies of the extracted netlist show where the rest lies: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm. Coupling between the channel's tracks and between neighbouring units therefore costs about as much as the plates do.
+The nets that switch inside the valid window couple to the inputs as follows. DP, PCP, PCN and the trim lines have no coupling to INP, INN, XP or XN.
+
+.. list-table:: Extracted coupling of the inputs and outputs to the precharge nets (aF)
+   :header-rows: 1
+
+   * - Node
+     - pc2p
+     - pc2n
+     - pc3p
+     - pc3n
+   * - INP
+     - 176
+     - 176
+     - 191
+     - 188
+   * - INN
+     - 224
+     - 225
+     - 209
+     - 212
+   * - XP
+     - 53
+     - 0
+     - 138
+     - 0
+   * - XN
+     - 0
+     - 53
+     - 0
+     - 138
+
+These couplings come from the crossings of the precharge drops and side routes with the input tracks. INN lies one track nearer the precharge lines than INP, so it carries about 40 aF more from each. In the drawing before, INP had 7.3 fF to pc3p and 7.2 fF to pc3n, and INN 7.2 fF to each of pc2p and pc2n, and XP and XN had 7.1 fF to pc2p and pc2n. Every coupling of a stage's plates to the precharge nets is equal on the P and N paths within 1 aF.
+
+On this array the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin``, extracted array, other blocks as schematics) gives 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. On the drawing before it gave 10.9 MOhm and 0.42%. The ripple is now a third of its limit, and the input resistance has fallen by the shields' crossings. On the drawing before, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
+
+Two other channels were run on the same bench. Ordering each stage b1 t1 t2 b2 b3 t3 puts every bottom-plate track beside its own top plate or a plate on its own pin in sampling. It cut t1 to b2 from 8 to 12 fF to 2 to 3 fF and t2 to b3 from 6 to 7 fF to 1 to 3 fF, but t1 to t2 and b2 to b3 grew by as much, and in hold those two lie across C2, which then shares its charge with them. That charge is drawn from the pins in the next sampling phase just as t1 to b2 draws it. The order gave 10.0 MOhm, the same figure, and 0.02 dB less array gain at tt, so it was not kept. An empty pitch at each of the eight places where one capacitor's tracks meet the next cut those couplings by about 40%, but the taller channel added more to the plates' capacitance to VSSA, and R_in fell to 9.1 MOhm. In both cases the charge drawn is set by the total a plate sees outside its own capacitor, not by which neighbour it is.
 
 In the first drawing b1 ran beside a shield for its whole length and had 36 to 42 fF, and INP, with no neighbour on its lower side, had 14.0 fF against 7.9 fF on INN.
 
@@ -120,8 +157,8 @@ Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF 
    * - tt
      - ss_cold
      - ff_hot
-   * - 17.21
-     - 16.81
-     - 17.21
+   * - 17.17
+     - 16.79
+     - 17.18
 
-The same bench gives 17.69 dB at tt on the schematic with no wire loads. The drawn array covers 49,915 um2 (254 um by 196 um).
+The same bench gives 17.69 dB at tt on the schematic with no wire loads. The drawn array covers 50,093 um2 (254 um by 197 um).
