@@ -23,6 +23,8 @@ Vsb sb_s 0 pulse(0 {vddd} {t0+9*tc}  {tedge} {tedge} {6*tc} {tframe})
 Vpb pb_s 0 pulse(0 {vddd} {t0+0*tc}  {tedge} {tedge} {1*tc} {tframe})
 Vhb hb_s 0 pulse(0 {vddd} {t0+2*tc}  {tedge} {tedge} {5*tc} {tframe})
 Vdp dp_s 0 pulse(0 {vddd} {t0+6*tc}  {tedge} {tedge} {1*tc} {tframe/2})
+Vva va_s 0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {1*tc} {tframe})
+Vvb vb_s 0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {1*tc} {tframe})
 Rsa sa_s sa_i 1k
 Rpa pa_s pa_i 1k
 Rha ha_s ha_i 1k
@@ -30,9 +32,11 @@ Rsb sb_s sb_i 1k
 Rpb pb_s pb_i 1k
 Rhb hb_s hb_i 1k
 Rdp dp_s dp_i 1k
+Rva va_s va_i 1k
+Rvb vb_s vb_i 1k
 XDRV vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i 0 dp_i 0 0 0
 + sa sa_b pa pa_b ha ha_b sb sb_b pb pb_b hb hb_b ds ds_b dp dp_b dr dr_b rst rst_b en_a en_a_b
-+ alcove_drivers
++ va_i vb_i va va_b vb vb_b alcove_drivers
 CW_SA sa 0 15f
 CW_SB sb 0 15f
 CW_HA ha 0 15f
@@ -40,6 +44,8 @@ CW_HB hb 0 15f
 CW_PA pa 0 10f
 CW_PB pb 0 10f
 CW_DP dp 0 10f
+CW_VA va 0 10f
+CW_VB vb 0 10f
 
 * INPUT
 * 100 kOhm a side, +5 mV, then -5 mV from step_at
@@ -57,7 +63,7 @@ Rlp lps pcp 20k
 Rln lns pcn 20k
 
 * ARRAY, UNTRIMMED
-XARR 0 inp inn xp xn pcp pcn sa pa ha sb pb hb dp 0 0 0 0 alcove_array
+XARR 0 inp inn xp xn pcp pcn sa pa ha sb pb hb dp 0 0 0 0 vcm va vb alcove_array
 
 * CTA1 INPUT LOAD
 * Each input plate carries Cin's ten 4.85 um units to gates held at their virtual ground by the

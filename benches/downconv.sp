@@ -13,7 +13,8 @@ Rcm vcm_s vcm 1k
 
 * PHASE SOURCES
 * The sequencer's frame table from t0, 2 ns edges through 1 kOhm. PB starts in
-* the second frame, once stage B has sampled.
+* the second frame, once stage B has sampled. VA and VB start half a cycle into
+* cycles 15 and 7, as the sequencer's falling-edge flops make them.
 Vsa sa_s 0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {6*tc} {tframe})
 Vpa pa_s 0 pulse(0 {vddd} {t0+8*tc}  {tedge} {tedge} {1*tc} {tframe})
 Vha ha_s 0 pulse(0 {vddd} {t0+10*tc} {tedge} {tedge} {5*tc} {tframe})
@@ -23,6 +24,8 @@ Vhb hb_s 0 pulse(0 {vddd} {t0+18*tc} {tedge} {tedge} {5*tc} {tframe})
 Vds ds_s 0 pulse(0 {vddd} {t0+3*tc}  {tedge} {tedge} {2*tc} {tframe/2})
 Vdp dp_s 0 pulse(0 {vddd} {t0+6*tc}  {tedge} {tedge} {1*tc} {tframe/2})
 Vdr dr_s 0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {1*tc} {tframe/2})
+Vva va_s 0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {1*tc} {tframe})
+Vvb vb_s 0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {1*tc} {tframe})
 Rsa sa_s sa_i 1k
 Rpa pa_s pa_i 1k
 Rha ha_s ha_i 1k
@@ -32,6 +35,8 @@ Rhb hb_s hb_i 1k
 Rds ds_s ds_i 1k
 Rdp dp_s dp_i 1k
 Rdr dr_s dr_i 1k
+Rva va_s va_i 1k
+Rvb vb_s vb_i 1k
 
 * TRIM CODE
 * Every TRIM pin of every case on one source: code 0, then code 15 in the second run.
@@ -54,7 +59,10 @@ Rvg vg_s vg 1k
 * 1: OUTP = 1.15 V, OUTN = 0.45 V
 Xdrv1 vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i ds_i dp_i dr_i 0 0
 + sa1 sab1 pa1 pab1 ha1 hab1 sb1 sbb1 pb1 pbb1 hb1 hbb1
-+ ds1 dsb1 dp1 dpb1 dr1 drb1 rst1 rstb1 en1 enb1 alcove_drivers
++ ds1 dsb1 dp1 dpb1 dr1 drb1 rst1 rstb1 en1 enb1
++ va_i vb_i va1 vab1 vb1 vbb1 alcove_drivers
+Cwva1 va1 0 10f
+Cwvb1 vb1 0 10f
 Cwsa1 sa1 0 15f
 Cwsb1 sb1 0 15f
 Cwha1 ha1 0 15f
@@ -77,7 +85,7 @@ Vip1 inps1 0 {vcm + 0.01}
 Vin1 inns1 0 {vcm - 0.01}
 Rip1 inps1 inp1 100k
 Rin1 inns1 inn1 100k
-Xarr1 0 inp1 inn1 xp1 xn1 pcp1 pcn1 sa1 pa1 ha1 sb1 pb1 hb1 dp1 trim trim trim trim alcove_array
+Xarr1 0 inp1 inn1 xp1 xn1 pcp1 pcn1 sa1 pa1 ha1 sb1 pb1 hb1 dp1 trim trim trim trim vcm va1 vb1 alcove_array
 XCLP1 vg xp1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XCLN1 vg xn1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XSLP1 xp1 0 vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,7 +96,10 @@ Cinwn1 xn1 0 6f
 * 2: OUTP = 0.45 V, OUTN = 1.15 V
 Xdrv2 vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i ds_i dp_i dr_i 0 0
 + sa2 sab2 pa2 pab2 ha2 hab2 sb2 sbb2 pb2 pbb2 hb2 hbb2
-+ ds2 dsb2 dp2 dpb2 dr2 drb2 rst2 rstb2 en2 enb2 alcove_drivers
++ ds2 dsb2 dp2 dpb2 dr2 drb2 rst2 rstb2 en2 enb2
++ va_i vb_i va2 vab2 vb2 vbb2 alcove_drivers
+Cwva2 va2 0 10f
+Cwvb2 vb2 0 10f
 Cwsa2 sa2 0 15f
 Cwsb2 sb2 0 15f
 Cwha2 ha2 0 15f
@@ -111,7 +122,7 @@ Vip2 inps2 0 {vcm + -0.01}
 Vin2 inns2 0 {vcm - -0.01}
 Rip2 inps2 inp2 100k
 Rin2 inns2 inn2 100k
-Xarr2 0 inp2 inn2 xp2 xn2 pcp2 pcn2 sa2 pa2 ha2 sb2 pb2 hb2 dp2 trim trim trim trim alcove_array
+Xarr2 0 inp2 inn2 xp2 xn2 pcp2 pcn2 sa2 pa2 ha2 sb2 pb2 hb2 dp2 trim trim trim trim vcm va2 vb2 alcove_array
 XCLP2 vg xp2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XCLN2 vg xn2 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XSLP2 xp2 0 vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,7 +133,10 @@ Cinwn2 xn2 0 6f
 * 3: OUTP = 1.0 V, OUTN = 0.6 V
 Xdrv3 vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i ds_i dp_i dr_i 0 0
 + sa3 sab3 pa3 pab3 ha3 hab3 sb3 sbb3 pb3 pbb3 hb3 hbb3
-+ ds3 dsb3 dp3 dpb3 dr3 drb3 rst3 rstb3 en3 enb3 alcove_drivers
++ ds3 dsb3 dp3 dpb3 dr3 drb3 rst3 rstb3 en3 enb3
++ va_i vb_i va3 vab3 vb3 vbb3 alcove_drivers
+Cwva3 va3 0 10f
+Cwvb3 vb3 0 10f
 Cwsa3 sa3 0 15f
 Cwsb3 sb3 0 15f
 Cwha3 ha3 0 15f
@@ -145,7 +159,7 @@ Vip3 inps3 0 {vcm + 0.00571429}
 Vin3 inns3 0 {vcm - 0.00571429}
 Rip3 inps3 inp3 100k
 Rin3 inns3 inn3 100k
-Xarr3 0 inp3 inn3 xp3 xn3 pcp3 pcn3 sa3 pa3 ha3 sb3 pb3 hb3 dp3 trim trim trim trim alcove_array
+Xarr3 0 inp3 inn3 xp3 xn3 pcp3 pcn3 sa3 pa3 ha3 sb3 pb3 hb3 dp3 trim trim trim trim vcm va3 vb3 alcove_array
 XCLP3 vg xp3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XCLN3 vg xn3 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XSLP3 xp3 0 vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,7 +170,10 @@ Cinwn3 xn3 0 6f
 * 4: OUTP = 0.6 V, OUTN = 1.0 V
 Xdrv4 vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i ds_i dp_i dr_i 0 0
 + sa4 sab4 pa4 pab4 ha4 hab4 sb4 sbb4 pb4 pbb4 hb4 hbb4
-+ ds4 dsb4 dp4 dpb4 dr4 drb4 rst4 rstb4 en4 enb4 alcove_drivers
++ ds4 dsb4 dp4 dpb4 dr4 drb4 rst4 rstb4 en4 enb4
++ va_i vb_i va4 vab4 vb4 vbb4 alcove_drivers
+Cwva4 va4 0 10f
+Cwvb4 vb4 0 10f
 Cwsa4 sa4 0 15f
 Cwsb4 sb4 0 15f
 Cwha4 ha4 0 15f
@@ -179,7 +196,7 @@ Vip4 inps4 0 {vcm + -0.00571429}
 Vin4 inns4 0 {vcm - -0.00571429}
 Rip4 inps4 inp4 100k
 Rin4 inns4 inn4 100k
-Xarr4 0 inp4 inn4 xp4 xn4 pcp4 pcn4 sa4 pa4 ha4 sb4 pb4 hb4 dp4 trim trim trim trim alcove_array
+Xarr4 0 inp4 inn4 xp4 xn4 pcp4 pcn4 sa4 pa4 ha4 sb4 pb4 hb4 dp4 trim trim trim trim vcm va4 vb4 alcove_array
 XCLP4 vg xp4 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XCLN4 vg xn4 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XSLP4 xp4 0 vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -190,7 +207,10 @@ Cinwn4 xn4 0 6f
 * 5: OUTP = 0.8 V, OUTN = 0.8 V
 Xdrv5 vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i ds_i dp_i dr_i 0 0
 + sa5 sab5 pa5 pab5 ha5 hab5 sb5 sbb5 pb5 pbb5 hb5 hbb5
-+ ds5 dsb5 dp5 dpb5 dr5 drb5 rst5 rstb5 en5 enb5 alcove_drivers
++ ds5 dsb5 dp5 dpb5 dr5 drb5 rst5 rstb5 en5 enb5
++ va_i vb_i va5 vab5 vb5 vbb5 alcove_drivers
+Cwva5 va5 0 10f
+Cwvb5 vb5 0 10f
 Cwsa5 sa5 0 15f
 Cwsb5 sb5 0 15f
 Cwha5 ha5 0 15f
@@ -213,7 +233,7 @@ Vip5 inps5 0 {vcm + 0}
 Vin5 inns5 0 {vcm - 0}
 Rip5 inps5 inp5 100k
 Rin5 inns5 inn5 100k
-Xarr5 0 inp5 inn5 xp5 xn5 pcp5 pcn5 sa5 pa5 ha5 sb5 pb5 hb5 dp5 trim trim trim trim alcove_array
+Xarr5 0 inp5 inn5 xp5 xn5 pcp5 pcn5 sa5 pa5 ha5 sb5 pb5 hb5 dp5 trim trim trim trim vcm va5 vb5 alcove_array
 XCLP5 vg xp5 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XCLN5 vg xn5 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=10
 XSLP5 xp5 0 vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

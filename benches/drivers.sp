@@ -20,6 +20,8 @@ Vhb  hb_s  0 pulse(0 {vddd} {t0+2*tc}  {tedge} {tedge} {5*tc} 10u 2)
 Vds  ds_s  0 pulse(0 {vddd} {t0+3*tc}  {tedge} {tedge} {2*tc} 5u 4)
 Vdp  dp_s  0 pulse(0 {vddd} {t0+6*tc}  {tedge} {tedge} {1*tc} 5u 4)
 Vdr  dr_s  0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {1*tc} 5u 4)
+Vva  va_s  0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {1*tc} 10u 2)
+Vvb  vb_s  0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {1*tc} 10u 2)
 Vrst rst_s 0 pulse(0 {vddd} 2u {tedge} {tedge} 2u 50u 1)
 Ven  en_s  0 pulse(0 {vddd} 1u {tedge} {tedge} 24u 50u 1)
 Rsa  sa_s  sa_i  1k
@@ -31,13 +33,15 @@ Rhb  hb_s  hb_i  1k
 Rds  ds_s  ds_i  1k
 Rdp  dp_s  dp_i  1k
 Rdr  dr_s  dr_i  1k
+Rva  va_s  va_i  1k
+Rvb  vb_s  vb_i  1k
 Rrst rst_s rst_i 1k
 Ren  en_s  en_i  1k
 
 * DEVICE UNDER TEST
 Xdrv vdda 0 sa_i pa_i ha_i sb_i pb_i hb_i ds_i dp_i dr_i rst_i en_i
 + sa sa_b pa pa_b ha ha_b sb sb_b pb pb_b hb hb_b ds ds_b dp dp_b dr dr_b rst rst_b en_a en_a_b
-+ alcove_drivers
++ va_i vb_i va va_b vb vb_b alcove_drivers
 
 * LOADS
 * Switch gates of the next stage plus wire, as budgeted for each net.
@@ -63,10 +67,14 @@ Cdsb ds_b 0 30f
 Cdrb dr_b 0 30f
 Crstb rst_b 0 50f
 Cenb en_a_b 0 50f
+Cva  va  0 20f
+Cvb  vb  0 20f
+Cvab va_b 0 30f
+Cvbb vb_b 0 30f
 
 .save v(sa) v(sa_b) v(pa) v(pa_b) v(ha) v(ha_b) v(sb) v(sb_b) v(pb) v(pb_b)
 + v(hb) v(hb_b) v(ds) v(ds_b) v(dp) v(dp_b) v(dr) v(dr_b) v(rst) v(rst_b) v(en_a) v(en_a_b)
-+ v(vdda) i(Vdda)
++ v(va) v(va_b) v(vb) v(vb_b) v(vdda) i(Vdda)
 
 .control
 tran 2n 40u
@@ -77,7 +85,7 @@ let vhi = 0.9*v(vdda)[0]
 let rise_max = 0
 let fall_max = 0
 let edge_min = 1
-foreach node sa sa_b pa pa_b ha ha_b sb sb_b pb pb_b hb hb_b ds ds_b dp dp_b dr dr_b rst rst_b en_a en_a_b
+foreach node sa sa_b pa pa_b ha ha_b sb sb_b pb pb_b hb hb_b ds ds_b dp dp_b dr dr_b rst rst_b en_a en_a_b va va_b vb vb_b
   meas tran edge trig v($node) val=$&vlo rise=1 targ v($node) val=$&vhi rise=1
   if edge > rise_max
     let rise_max = edge

@@ -2,7 +2,7 @@
 
 * ONE STAGE OF ONE PATH
 * Tops sample on TOP_IN, bottoms on BOT_IN; in hold the stack starts at TOP_IN
-.subckt alcove_array_stage VSSA TOP_IN BOT_IN OUT PC2 PC3 S P H
+.subckt alcove_array_stage VSSA TOP_IN BOT_IN OUT PC2 PC3 S P H VCM V
 
 * sampling capacitors
 XC1 t1 b1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5   $ 2 pF: kT/C budget and alpha near 1%
@@ -38,6 +38,12 @@ XMH3 t3 H OUT VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=
 * precharge of b2 and b3; b1 meets TOP_IN itself in hold
 XMP2 PC2 P b2 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP3 PC3 P b3 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bottom plates to VCM between hold and sampling, tops floating
+* The hold charge then goes to VCM rather than to the opposite pin.
+XMV1 VCM V b1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV2 VCM V b2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV3 VCM V b3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends alcove_array_stage
 
 * PRECHARGE CAPACITORS OF ONE PATH
@@ -69,11 +75,11 @@ CW_PC3 PC3 VSSA 4f
 
 * WHOLE ARRAY
 * The P path samples INP - INN and stacks from INP; the N path is its mirror.
-.subckt alcove_array VSSA INP INN XP XN PCP PCN SA PA HA SB PB HB DP TRIM0 TRIM1 TRIM2 TRIM3
-XPA VSSA INP INN XP pc2p pc3p SA PA HA alcove_array_stage
-XPB VSSA INP INN XP pc2p pc3p SB PB HB alcove_array_stage
-XNA VSSA INN INP XN pc2n pc3n SA PA HA alcove_array_stage
-XNB VSSA INN INP XN pc2n pc3n SB PB HB alcove_array_stage
+.subckt alcove_array VSSA INP INN XP XN PCP PCN SA PA HA SB PB HB DP TRIM0 TRIM1 TRIM2 TRIM3 VCM VA VB
+XPA VSSA INP INN XP pc2p pc3p SA PA HA VCM VA alcove_array_stage
+XPB VSSA INP INN XP pc2p pc3p SB PB HB VCM VB alcove_array_stage
+XNA VSSA INN INP XN pc2n pc3n SA PA HA VCM VA alcove_array_stage
+XNB VSSA INN INP XN pc2n pc3n SB PB HB VCM VB alcove_array_stage
 XPCP VSSA PCP pc2p pc3p DP TRIM0 TRIM1 TRIM2 TRIM3 alcove_array_precharge
 XPCN VSSA PCN pc2n pc3n DP TRIM0 TRIM1 TRIM2 TRIM3 alcove_array_precharge
 

@@ -1,4 +1,5 @@
 .subckt alcove_drivers VDDA VSSA SA_I PA_I HA_I SB_I PB_I HB_I DS_I DP_I DR_I RST_I EN_I SA SA_B PA PA_B HA HA_B SB SB_B PB PB_B HB HB_B DS DS_B DP DP_B DR DR_B RST RST_B EN_A EN_A_B
++ VA_I VB_I VA VA_B VB VB_B
 
 * Two inverters a phase net: the first gives X_B and drives the second, which
 * gives X. Long channels set edges of 5 to 20 ns into each net's load and
@@ -71,4 +72,17 @@ XMenbn EN_A_B EN_I VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.1218 as=0
 XMenxp EN_A EN_A_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ X into 50 fF
 XMenxn EN_A EN_A_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* VA
+XMvabp VA_B VA_I VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=2.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMvabn VA_B VA_I VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMvaxp VA VA_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ X into 20 fF
+XMvaxn VA VA_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VB
+XMvbbp VB_B VB_I VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=2.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMvbbn VB_B VB_I VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMvbxp VB VB_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=1.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMvbxn VB VB_B VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends alcove_drivers
+

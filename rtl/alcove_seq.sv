@@ -16,7 +16,9 @@ module alcove_seq (
   output logic dr,      // downconverter reset
   output logic rst,     // CTA1 reset
   output logic en_a,    // bias and CTA1 power
-  output logic ready
+  output logic ready,
+  output logic va,      // stage A bottom plates to VCM
+  output logic vb       // stage B bottom plates to VCM
 );
 
   // WAKE-UP CYCLES
@@ -119,6 +121,22 @@ module alcove_seq (
       rst   <= reset_cta;
       en_a  <= 1'b1;
       ready <= settled;
+    end
+  end
+
+  // BOTTOM PLATES TO VCM
+  // These run on the falling edge, from the middle of the first idle cycle
+  // after a stage's hold to the middle of the second (VA 15 to 0, VB 7 to 8),
+  // so each keeps half a cycle from the hold before it and from the sampling
+  // after it. Two idle cycles leave no room for a whole phase with an idle
+  // cycle on each side.
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) begin
+      va <= 1'b0;
+      vb <= 1'b0;
+    end else begin
+      va <= running && (cycle > HOLD_LAST) && (frame == 4'd15);
+      vb <= running && (cycle > HOLD_LAST) && (frame == 4'd7);
     end
   end
 

@@ -4,7 +4,7 @@
 
 module alcove_seq_cosim (
   input  logic [1:0]  din,   // {en, clk}
-  output logic [11:0] dout   // {dr, ready, en_a, rst, dp, ds, hb, pb, sb, ha, pa, sa}
+  output logic [13:0] dout   // {vb, va, dr, ready, en_a, rst, dp, ds, hb, pb, sb, ha, pa, sa}
 );
 
   alcove_seq sequencer (
@@ -21,7 +21,9 @@ module alcove_seq_cosim (
     .rst   (dout[8]),
     .en_a  (dout[9]),
     .ready (dout[10]),
-    .dr    (dout[11])
+    .dr    (dout[11]),
+    .va    (dout[12]),
+    .vb    (dout[13])
   );
 
 endmodule
