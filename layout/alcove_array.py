@@ -18,13 +18,13 @@ PLATE = 0.2                        # metal3 around capm
 PLATE_GAP = 1.4                    # between bottom plates (capm.2b)
 PITCH_X = UNIT_W + 2 * PLATE + PLATE_GAP
 PITCH_Y = UNIT_H + 2 * PLATE + PLATE_GAP
-CHANNEL = 38.3                     # between the two active rows
+CHANNEL = 40.4                     # between the two active rows
 
 # CHANNEL HEIGHTS, from the top of row 0
 GATE_Y0 = 3.0                      # first gate line
-TAP_Y = 7.4
-DEVICE_Y = 8.6                     # bottom of every switch's diffusion
-TRACK_Y0 = 11.6
+TAP_Y = 8.8
+DEVICE_Y = 10.0                    # bottom of every switch's diffusion
+TRACK_Y0 = 13.0
 PITCH = 0.7                        # horizontal met1 lines
 
 layout = db.Layout()
@@ -146,7 +146,7 @@ def dummy(x0, y0, width, height, side):
 
 
 # SWITCHES
-def nfet(x, width, length, left, gate, right, y=DEVICE_Y):
+def nfet(x, width, length, left, gate, right, y=DEVICE_Y, bridge=None):
     reach = length / 2 + 0.3
     box(DIFF, x - reach, y, x + reach, y + width)
     box(POLY, x - length / 2, y - 0.53, x + length / 2, y + width + 0.13)
@@ -165,6 +165,11 @@ def nfet(x, width, length, left, gate, right, y=DEVICE_Y):
             contact(cx, first + i * 0.34)
         inner, outer = cx - side * 0.085, cx + side * 0.165
         box(LI, inner, first - 0.165, outer, first + (count - 1) * 0.34 + 0.165)
+        if side == bridge:
+            # li across to the neighbour's contacts on the same net, which spares this plate a drop
+            reach_x = cx + side * (1.3 - 2 * offset)
+            box(LI, min(inner, reach_x + side * 0.085), first - 0.165, max(inner, reach_x + side * 0.085), first + 0.165)
+            continue
         pad = first + (count - 1) * 0.34
         square(MCON, cx, pad, 0.17)
         via1(cx, pad)
@@ -173,12 +178,15 @@ def nfet(x, width, length, left, gate, right, y=DEVICE_Y):
 
 
 def place(devices, start, step, reserved):
-    # Switches go outward from start, skipping the columns where unit pins pass.
+    # Switches go outward from start, skipping the columns where unit pins pass. A bridged
+    # switch keeps its outer neighbour exactly one step away.
     x = start
     placed = []
-    for device in devices:
-        while any(abs(x - r) < 1.1 for r in reserved):
-            x += step * 0.1
+    for i, device in enumerate(devices):
+        if not (i and len(devices[i - 1]) > 4):
+            span = [0, step] if len(device) > 4 else [0]
+            while any(abs(x + offset - r) < 1.1 for offset in span for r in reserved):
+                x += step * 0.1
         placed.append((snap(x), device))
         x += step
     return placed
@@ -196,15 +204,18 @@ def tap_row(x0, x1, y):
         x += 1.0
 
 
-# NETS OF ONE STAGE, as in alcove_array_stage: (W, left, gate, right)
+# NETS OF ONE STAGE, as in alcove_array_stage: (W, left, gate, right[, bridged])
+# Left is the outer side. Each bottom-plate reset sits just inside the sampling switch of its
+# plate and reaches it in li, so the plate gains no drop of its own.
 def stage_switches(path, stage):
     top_in, bot_in, out = ("INP", "INN", "XP") if path == "P" else ("INN", "INP", "XN")
     pc = "p" if path == "P" else "n"
     name = path + stage
-    s, p, h = "S" + stage, "P" + stage, "H" + stage
+    s, p, h, v = "S" + stage, "P" + stage, "H" + stage, "V" + stage
     devices = []
     for k in (1, 2, 3):
         devices.append((1.0, top_in, s, f"{name}.t{k}"))
+        devices.append((0.42, f"{name}.b{k}", v, "VCM", "bridged"))
         devices.append((1.0, bot_in, s, f"{name}.b{k}"))
     devices += [(2.0, top_in, h, f"{name}.b1"), (2.0, f"{name}.t1", h, f"{name}.b2"),
                 (2.0, f"{name}.t2", h, f"{name}.b3"), (2.0, f"{name}.t3", h, out),
@@ -224,7 +235,9 @@ COLUMN_CAPS = [("A", 1), ("B", 1), ("B", 2), ("A", 2), ("A", 3), ("B", 3)]
 # The precharge nets jump when DP rises in the last cycle of a hold. Their lines lie low in the
 # channel, between VSSA shields, so that their drops are short and every wire of theirs crosses
 # INP and INN alike. The inputs lie between two shields and the outputs between two more.
-main_tracks = ["shield0", "INP", "INN", "shield1", "pc2", "pc3", "shield2", "X"]
+# VCM takes the switches' own charge when the bottom plates are reset, so it runs under the
+# lowest shield, where its drops are short and cross no other track.
+main_tracks = ["VCM", "shield0", "INP", "INN", "shield1", "pc2", "pc3", "shield2", "X"]
 stack = [f"{plate}{k}" for k in (1, 2, 3) for plate in "bt"]
 for pair in (("PA", "NB"), ("PB", "NA")):
     main_tracks.append("shield" + pair[0])
@@ -236,7 +249,7 @@ for i, net in enumerate(main_tracks):
     tracks[net] = TRACK_Y0 + i * PITCH
 for net, shared in merged.items():
     tracks[net] = tracks[shared]
-gate_names = ["SA", "PA", "HA", "SB", "PB", "HB"]
+gate_names = ["SA", "PA", "HA", "SB", "PB", "HB", "VA", "VB"]
 for i, net in enumerate(gate_names):
     tracks[net] = GATE_Y0 + i * PITCH
 assert tracks[main_tracks[-1]] + 0.16 < CHANNEL - 2.2
@@ -278,9 +291,9 @@ for column in range(-1, 13):
 p_devices = stage_switches("P", "A") + stage_switches("P", "B")
 n_devices = stage_switches("N", "A") + stage_switches("N", "B")
 placed = place(p_devices, -0.8, -1.3, reserved)
-for (x, (width, left, gate, right)), (_, n_left, _, n_right) in zip(placed, n_devices):
-    nfet(x, width, 0.3, left, gate, right)
-    nfet(-x, width, 0.3, n_right, gate, n_left)
+for (x, (width, left, gate, right, *bridged)), (_, n_left, _, n_right, *_) in zip(placed, n_devices):
+    nfet(x, width, 0.3, left, gate, right, bridge=-1 if bridged else None)
+    nfet(-x, width, 0.3, n_right, gate, n_left, bridge=1 if bridged else None)
 row_reach = abs(placed[-1][0]) + 1.0
 box(NSDM, -row_reach, DEVICE_Y - 0.125, row_reach, DEVICE_Y + 2.125)
 
@@ -289,7 +302,7 @@ EDGE = RING + 4.0                                  # port ends, outside the side
 tap_row(-RING, RING, TAP_Y)
 via1(-RING, TAP_Y)
 via1(RING, TAP_Y)
-main_reach = {net: [-EDGE, EDGE] for net in ["INP", "INN"] + gate_names}
+main_reach = {net: [-EDGE, EDGE] for net in ["INP", "INN", "VCM"] + gate_names}
 main_reach.update({"pc2p": [-RING - 1.5], "pc3p": [-RING - 2.5], "XP": [-EDGE],
                    "pc2n": [RING + 1.5], "pc3n": [RING + 2.5], "XN": [EDGE]})
 for net in main_tracks:
@@ -301,17 +314,19 @@ draw_tracks(main_reach)
 spans.clear()
 
 # PRECHARGE GROUPS
-# C_PC3 is in common centroid (P N N P); the bank's single units sit in mirror pairs about the
-# axis, largest innermost, between them. Every bottom plate is VSSA on one shared met3 plate.
+# Every unit is single, so the P and N units sit in mirror pairs about the axis: the bank
+# largest innermost, then C_PC3, then a dummy of C_PC3's size. Every bottom plate is VSSA on
+# one shared met3 plate.
 BANK = [1.58, 2.3, 3.31, 4.75]
+PC3 = 4.3                          # side of C_PC3, as in alcove_array_precharge
 GAP = 1.5
 side_x = {"pc2p": -RING - 1.5, "pc3p": -RING - 2.5, "pc2n": RING + 1.5, "pc3n": RING + 2.5}
 channel_y = dict(tracks)
 strip_top = row_y(-1) - PLATE - 1.4 - 2.6
-strip_base = strip_top - 8.0
+strip_base = strip_top - max(BANK + [PC3])
 
 tracks.clear()
-strip_tracks = [("PCP", "PCN"), ("pc2p", "pc2n"), ("pc3p",), ("pc3n",)] + [(f"k{i}p", f"k{i}n") for i in range(4)]
+strip_tracks = [("PCP", "PCN"), ("pc2p", "pc2n"), ("pc3p", "pc3n")] + [(f"k{i}p", f"k{i}n") for i in range(4)]
 for i, nets in enumerate(strip_tracks):
     for net in nets:
         tracks[net] = strip_base - 3.0 - i * PITCH
@@ -322,10 +337,10 @@ for i, net in enumerate(strip_gates):
 
 units = []
 edge = -GAP / 2
-for net, size in [(f"k{i}p", BANK[i]) for i in (3, 2, 1, 0)] + [("pc3n", 8.0), ("pc3p", 8.0), (None, 8.0)]:
+for net, size in [(f"k{i}p", BANK[i]) for i in (3, 2, 1, 0)] + [("pc3p", PC3), (None, PC3)]:
     units.append((net, edge - size, size))
     edge -= size + GAP
-mirror_net = {"pc3p": "pc3p", "pc3n": "pc3n", None: None}
+mirror_net = {None: None}
 strip_reserved = []
 for net, x0, size in units:
     for side, name, left in ((1, net, x0), (-1, mirror_net.get(net, (net or "")[:-1] + "n"), -x0 - size)):
@@ -379,6 +394,7 @@ while x < -strip_left:
 
 # PORTS
 ports = {"INP": -1, "INN": -1, "XP": -1, "XN": 1, "SA": -1, "PA": -1, "HA": -1, "SB": -1, "PB": -1, "HB": -1}
+ports.update({"VCM": -1, "VA": -1, "VB": -1})
 ports.update({"PCP": -1, "PCN": 1, "DP": -1, "TRIM0": -1, "TRIM1": -1, "TRIM2": -1, "TRIM3": -1})
 for net, side in ports.items():
     y = tracks.get(net, channel_y.get(net))
