@@ -18,7 +18,7 @@ PLATE = 0.2                        # metal3 around capm
 PLATE_GAP = 1.4                    # between bottom plates (capm.2b)
 PITCH_X = UNIT_W + 2 * PLATE + PLATE_GAP
 PITCH_Y = UNIT_H + 2 * PLATE + PLATE_GAP
-CHANNEL = 40.4                     # between the two active rows
+CHANNEL = 41.1                     # between the two active rows
 
 # CHANNEL HEIGHTS, from the top of row 0
 GATE_Y0 = 3.0                      # first gate line
@@ -235,9 +235,10 @@ COLUMN_CAPS = [("A", 1), ("B", 1), ("B", 2), ("A", 2), ("A", 3), ("B", 3)]
 # The precharge nets jump when DP rises in the last cycle of a hold. Their lines lie low in the
 # channel, between VSSA shields, so that their drops are short and every wire of theirs crosses
 # INP and INN alike. The inputs lie between two shields and the outputs between two more.
-# VCM takes the switches' own charge when the bottom plates are reset, so it runs under the
-# lowest shield, where its drops are short and cross no other track.
-main_tracks = ["VCM", "shield0", "INP", "INN", "shield1", "pc2", "pc3", "shield2", "X"]
+# VCM takes the charge of the bottom plates when they are reset. It runs under the lowest
+# shield, where its drops are short, and again over the inputs' upper shield, so INP and INN
+# each have one VCM line at the same distance. The two lines are joined outside the ring.
+main_tracks = ["VCM", "shield0", "INP", "INN", "shield1", "VCM.upper", "pc2", "pc3", "shield2", "X"]
 stack = [f"{plate}{k}" for k in (1, 2, 3) for plate in "bt"]
 for pair in (("PA", "NB"), ("PB", "NA")):
     main_tracks.append("shield" + pair[0])
@@ -302,9 +303,14 @@ EDGE = RING + 4.0                                  # port ends, outside the side
 tap_row(-RING, RING, TAP_Y)
 via1(-RING, TAP_Y)
 via1(RING, TAP_Y)
-main_reach = {net: [-EDGE, EDGE] for net in ["INP", "INN", "VCM"] + gate_names}
+main_reach = {net: [-EDGE, EDGE] for net in ["INP", "INN", "VCM", "VCM.upper"] + gate_names}
 main_reach.update({"pc2p": [-RING - 1.5], "pc3p": [-RING - 2.5], "XP": [-EDGE],
                    "pc2n": [RING + 1.5], "pc3n": [RING + 2.5], "XN": [EDGE]})
+for sign in (-1, 1):
+    box(MET2, sign * (RING + 3.5) - 0.185, tracks["VCM"] - 0.16, sign * (RING + 3.5) + 0.185, tracks["VCM.upper"] + 0.16)
+    for net in ("VCM", "VCM.upper"):
+        via1(sign * (RING + 3.5), tracks[net])
+        spans.setdefault(net, []).append(sign * (RING + 3.5))
 for net in main_tracks:
     if net.startswith("shield"):
         spans[net] = [-RING, RING]
