@@ -3,7 +3,9 @@ DTLNA array
 
 alcove_array holds four series-parallel stages (P and N paths, stages A and B), each of three 2 pF sampling capacitors (cap_mim_m3_1, 31.5 um square), and the precharge capacitors of the IRB loop. A P-path stage samples with its tops on INP and its bottoms on INN. In hold its bottom b1 goes to INP and the three capacitors are stacked, so the top of C3 reaches INP + 3 (INP - INN) and drives CTA1's input plate XP. The N path is the mirror, so XP - XN = 7 (INP - INN) with no bottom-plate loss.
 
-Every switch is nfet_01v8 at L = 0.3 um. The nodes stay within 0.35 to 0.6 V, so the gates see at least 1 V of drive at 1.62 V. Sample and precharge switches are 1 um and 0.5 um wide to keep junctions off the bottom plates; the four hold switches are 2 um wide, which keeps the stack's time constant into Cin near 5 ns at ss_cold.
+Between hold and sampling each stage puts its bottom plates b1, b2 and b3 on VCM with its tops floating (phase VA for stage A, VB for stage B). The hold charge then goes to VCM rather than to the opposite input pin.
+
+Every switch is nfet_01v8 at L = 0.3 um. The nodes stay within 0.35 to 0.6 V, so the gates see at least 1 V of drive at 1.62 V. Sample and precharge switches are 1 um and 0.5 um wide and the VCM switches 0.42 um, to keep junctions off the bottom plates. The four hold switches are 2 um wide, which keeps the stack's time constant into Cin near 5 ns at ss_cold.
 
 The schematic carries no wire loads. The array is drawn (see Layout below), and its figures come from the extracted netlist.
 
@@ -12,12 +14,12 @@ Precharge
 
 Before each hold the precharge capacitors share their charge with the bottom plates b2 and b3, from the lines PCP and PCN that the downconverter drives to VCM +- (OUTP - OUTN)/8. Only the total charge restored counts, so b1 has no precharge capacitor.
 
-- C_PC3 is two 8 um units (about 266 fF). It is far larger than the bottom plate, so the charge it gives is close to C_BP times the line step and hardly moves with the MIM corner.
+- C_PC3 is one 4.3 um unit (40 fF). With the bottom plates on VCM before sampling, the null needs little more than the hold charge of b2 and b3, so it sits inside the bank at both MIM corners.
 - C_PC2 is the binary trim bank: units of 1.58, 2.3, 3.31 and 4.75 um (about 6, 12, 24 and 48 fF), each behind an NMOS on its TRIM pin. Near the null one code moves the restored charge by about 3%.
 
 The first sizing followed the plan's C_PC = i C_BP / (4.875 - i) with the bank on C_PC3 (6, 17 and 40 fF). A charge model of one path (ideal switches, the loaded line, the MIM corner as density and edge growth), run while sizing and not kept in the project, showed that with the code chosen at typical R_in turned negative at cap high: small units move by +25% and -21% while the wiring does not, and the trimmed capacitor carried most of the restored charge. The same model with the present split keeps R_in above 40 MOhm at both cap corners for an assumed C_BP of 20, 25 and 30 fF when the code is four below the last code before the current changes sign. The transistor runs moved further: with four codes of guard R_in was 48.5 MOhm at tt, 38.6 MOhm at ff_hot and -131 MOhm at ss_cold. The trim search therefore keeps five codes of guard.
 
-The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 fF, far above the 6 to 60 fF that the bank and the small plates need, so only C_PC3 is built from such units.
+The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 fF, far above the 6 to 60 fF that the bank and C_PC3 need, so none is built from such units.
 
 .. list-table:: alcove_array ports
    :header-rows: 1
@@ -38,6 +40,10 @@ The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 
      - downconverter parallel phase, which refreshes the precharge capacitors
    * - TRIM0 to TRIM3
      - static precharge code, VDDD level
+   * - VCM
+     - common mode, to which the bottom plates are reset
+   * - VA, VB
+     - bottom-plate reset of stages A and B
 
 Layout
 ------
@@ -53,15 +59,17 @@ Each 2 pF capacitor is drawn as two 15.75 um by 31.5 um units, which netgen merg
 - Columns 0 to 5 from the edge carry C1 of A, C1 of B, C2 of B, C2 of A, C3 of A and C3 of B. This keeps the tracks of stages A and B close in length.
 - A ring of 32 dummy units, with both plates on VSSA, surrounds the active units. A met2 VSSA ring lies under their plate extensions.
 
-In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. The stages are paired b1 to b1, PA with NB and PB with NA, because those two plates are on the same pin in every phase (INN while stage A holds, INP while stage B holds), so their coupling draws no charge. No bottom-plate track runs beside VSSA, and all four stages see the same neighbours. Below the tracks lie the 48 switches in one row with a substrate tap and the six phase lines. Switches are placed only where no unit's drop passes.
+In the channel every horizontal run is met1 and every vertical run met2. Each unit brings its bottom plate out on a met3 tab and its top plate on met4 down to a met3 island 1.4 um clear of the bottom plate (capm.2b). A met2 drop then reaches the net's own track. Each stage's six tracks run in stack order (b1 t1 b2 t2 b3 t3), because then every neighbouring pair is either one capacitor or is shorted in hold and costs no gain. The stages are paired b1 to b1, PA with NB and PB with NA, because those two plates are on the same pin in every phase (INN while stage A holds, INP while stage B holds), so their coupling draws no charge. No bottom-plate track runs beside VSSA, and all four stages see the same neighbours. Below the tracks lie the 60 switches in one row with a substrate tap and the eight phase lines. Switches are placed only where no unit's drop passes. Each VCM switch sits just inside the sampling switch of its plate and joins that switch's contacts in li, so the bottom plate gains the junction of a 0.42 um device and no drop of its own.
 
-The lowest eight tracks carry the nets that must not couple unequally into the inputs or the outputs. From the switch row upward they are a VSSA shield, INP, INN, a shield, the precharge lines (pc2p and pc3p left of the axis, pc2n and pc3n right of it), a shield, the outputs (XP left, XN right) and the shield below the first stage pair. The precharge nets jump when DP rises at the start of the last cycle of each hold, so the inputs and outputs each lie between two shields. Because the precharge tracks are low, their drops from the switches are short, and every wire of theirs that crosses one input track crosses the other as well. The outputs' shields add about 7 fF to VSSA on XP and XN, in place of the same coupling to pc2p and pc2n.
+The lowest ten tracks carry the nets that must not couple unequally into the inputs or the outputs. From the switch row upward they are VCM, a VSSA shield, INP, INN, a shield, a second VCM track, the precharge lines (pc2p and pc3p left of the axis, pc2n and pc3n right of it), a shield, the outputs (XP left, XN right) and the shield below the first stage pair. The precharge nets jump when DP rises at the start of the last cycle of each hold, so the inputs and outputs each lie between two shields. Because the precharge tracks are low, their drops from the switches are short, and every wire of theirs that crosses one input track crosses the other as well. The outputs' shields add about 7 fF to VSSA on XP and XN, in place of the same coupling to pc2p and pc2n.
 
-The precharge groups lie below the main array on one shared VSSA bottom plate. C_PC3 is in common centroid (P N N P). A single bank unit has no centroid to share with its partner, so the bank units sit in mirror pairs about the axis, largest innermost, with an 8 um dummy unit at each end. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
+VCM takes the bottom plates' charge each time VA or VB rises, so it is kept off the inputs like the precharge lines. The VCM switches' drops end on the lower track and cross no other. A single VCM track under the lowest shield left INP one track nearer to it than INN, which gave 1.49 fF against 1.21 fF. The second VCM track above the inputs' upper shield makes the two distances equal, and the two tracks are joined by met2 outside the ring at each end. It costs 0.7 um of channel and 0.2 to 0.3 fF of coupling from each bottom plate to VCM, and the array gain at tt moved by less than 0.01 dB. VA and VB run with the other phase lines under the switch row.
 
-Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. A bottom-plate reset to a new VCM port would add one nfet on each of the 12 bottom-plate nodes, a VCM track and a phase line, which make the channel about 1.4 um taller. This has not been tried.
+The precharge groups lie below the main array on one shared VSSA bottom plate. Every unit there is single and has no centroid to share with its partner, so the P and N units sit in mirror pairs about the axis: the bank largest innermost, then C_PC3, then a dummy unit of C_PC3's size at each end. The side of C_PC3 is one parameter of the script (PC3), and the strip's height follows the largest unit. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
 
-The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Return each stage's tracks to stack order, which draws as little from the pins as the other order and keeps C2 free of hold loads".
+Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. VCM, VA and VB are labelled on the left with the phase lines. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. The bottom-plate reset made the channel 2.8 um taller (two phase lines and two VCM tracks), and the smaller C_PC3 made the precharge strip 3.7 um lower.
+
+The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Run VCM on both sides of the inputs so INP and INN see it alike".
 
 .. list-table:: Extracted capacitance to VSSA (fF)
    :header-rows: 1
@@ -72,25 +80,25 @@ The figures below are from the netlist that ``signoff run signoff/alcove_array.t
      - NA
      - NB
    * - b1
-     - 29.2
-     - 25.2
-     - 29.8
-     - 24.5
-   * - b2
-     - 22.8
+     - 29.6
+     - 25.1
+     - 30.1
      - 24.6
-     - 23.4
-     - 24.1
+   * - b2
+     - 22.9
+     - 23.8
+     - 23.6
+     - 23.2
    * - b3
-     - 21.9
+     - 21.7
+     - 23.1
      - 22.5
      - 22.8
-     - 22.1
    * - t1, t2, t3
-     - 16.0, 8.4, 9.8
-     - 10.9, 11.2, 11.2
-     - 16.5, 8.9, 10.4
-     - 10.3, 10.9, 11.0
+     - 16.4, 8.1, 11.3
+     - 11.0, 11.0, 13.5
+     - 17.0, 8.6, 12.1
+     - 10.5, 10.7, 13.3
 
 .. list-table:: Extracted capacitance to VSSA of the shared nodes (fF)
    :header-rows: 1
@@ -100,17 +108,19 @@ The figures below are from the netlist that ``signoff run signoff/alcove_array.t
      - pc2p, pc2n
      - pc3p, pc3n
      - PCP, PCN
-   * - 17.4, 17.4
+     - VCM
+   * - 15.0, 15.0
      - 24.7, 24.8
-     - 20.0, 20.8
-     - 37.8, 38.3
-     - 7.2, 7.2
+     - 12.8, 12.9
+     - 22.6, 22.7
+     - 7.0, 7.1
+     - 56.9
 
-The six bottom plates of the P path total 146.2 fF and those of the N path 146.6 fF. Weighted by their swing in hold (b1 + 2 b2 + 3 b3), stage A carries 140 fF and stage B 142 fF on the P path. The met3 plates of a capacitor's two units alone come to about 21 fF (area and edge), so b2, b3 and stage B's b1 are close to that floor. Every drop that crosses the three lower shields adds to its node's capacitance, which is why these figures are 1 to 2 fF above those of the drawing before.
+The six bottom plates of the P path total 146.2 fF and those of the N path 146.8 fF. Weighted by their swing in hold (b1 + 2 b2 + 3 b3), stage A carries 140.5 fF and stage B 142.0 fF on the P path. The met3 plates of a capacitor's two units alone come to about 21 fF (area and edge), so b2, b3 and stage B's b1 are close to that floor. Each bottom plate also couples 0.57 to 0.90 fF to VCM (mostly where its drop crosses the two VCM tracks) and 0.16 to 0.30 fF to its own VA or VB. These couplings are equal on the P and N paths within 1 aF. The bottom plates to VSSA are within 0.4 fF of the drawing before, and pc2p and pc2n have 7 fF less, because their track now lies beside VCM instead of a shield.
 
 The nets that switch inside the valid window couple to the inputs as follows. DP, PCP, PCN and the trim lines have no coupling to INP, INN, XP or XN.
 
-.. list-table:: Extracted coupling of the inputs and outputs to the precharge nets (aF)
+.. list-table:: Extracted coupling of the inputs and outputs to the switching nets (aF)
    :header-rows: 1
 
    * - Node
@@ -118,30 +128,45 @@ The nets that switch inside the valid window couple to the inputs as follows. DP
      - pc2n
      - pc3p
      - pc3n
+     - VCM
+     - VA
+     - VB
    * - INP
-     - 176
-     - 176
-     - 191
-     - 188
+     - 172
+     - 172
+     - 178
+     - 178
+     - 1624
+     - 3
+     - 6
    * - INN
-     - 224
-     - 225
-     - 209
-     - 212
+     - 173
+     - 173
+     - 178
+     - 179
+     - 1626
+     - 3
+     - 5
    * - XP
      - 53
      - 0
      - 138
+     - 0
+     - 272
+     - 0
      - 0
    * - XN
      - 0
      - 53
      - 0
      - 138
+     - 272
+     - 0
+     - 0
 
-These couplings come from the crossings of the precharge drops and side routes with the input tracks. INN lies one track nearer the precharge lines than INP, so it carries about 40 aF more from each. In the drawing before, INP had 7.3 fF to pc3p and 7.2 fF to pc3n, and INN 7.2 fF to each of pc2p and pc2n, and XP and XN had 7.1 fF to pc2p and pc2n. Every coupling of a stage's plates to the precharge nets is equal on the P and N paths within 1 aF.
+The precharge couplings come from the crossings of the precharge drops and side routes with the input tracks. In the drawing before, INN lay one track nearer the precharge lines than INP and carried about 50 aF more from pc2p and pc2n. The upper VCM track now lies between them, and INP and INN match within 1 aF. The VCM couplings come mostly from the input drops that cross the lower VCM track and from each input's run beside its VCM track behind a shield. Earlier still, INP had 7.3 fF to pc3p and 7.2 fF to pc3n, and INN 7.2 fF to each of pc2p and pc2n, and XP and XN had 7.1 fF to pc2p and pc2n. Every coupling of a stage's plates to the precharge nets is equal on the P and N paths within 1 aF.
 
-On this array the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin``, extracted array, other blocks as schematics) gives 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. On the drawing before it gave 10.9 MOhm and 0.42%. The ripple is now a third of its limit, and the input resistance has fallen by the shields' crossings. On the drawing before, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
+Before the bottom-plate reset, the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin``, extracted array, other blocks as schematics) gave 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. The drawing before that, with the precharge tracks beside the inputs, gave 10.9 MOhm and 0.42%. On that drawing, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
 
 Two other channels were run on the same bench. Ordering each stage b1 t1 t2 b2 b3 t3 puts every bottom-plate track beside its own top plate or a plate on its own pin in sampling. It cut t1 to b2 from 8 to 12 fF to 2 to 3 fF and t2 to b3 from 6 to 7 fF to 1 to 3 fF, but t1 to t2 and b2 to b3 grew by as much, and in hold those two lie across C2, which then shares its charge with them. That charge is drawn from the pins in the next sampling phase just as t1 to b2 draws it. The order gave 10.0 MOhm, the same figure, and 0.02 dB less array gain at tt, so it was not kept. An empty pitch at each of the eight places where one capacitor's tracks meet the next cut those couplings by about 40%, but the taller channel added more to the plates' capacitance to VSSA, and R_in fell to 9.1 MOhm. In both cases the charge drawn is set by the total a plate sees outside its own capacitor, not by which neighbour it is.
 
@@ -157,8 +182,8 @@ Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF 
    * - tt
      - ss_cold
      - ff_hot
-   * - 17.17
-     - 16.79
-     - 17.18
+   * - 16.76
+     - 16.51
+     - 16.74
 
-The same bench gives 17.69 dB at tt on the schematic with no wire loads. The drawn array covers 50,093 um2 (254 um by 197 um).
+The same bench gives 17.71 dB at tt on the schematic with no wire loads. The drawing before the bottom-plate reset gave 17.17 dB at tt against 17.69 dB on its schematic, so the reset makes the stack more sensitive to the plates' parasitics. With every coupling to VCM, VA and VB taken out of the extracted netlist the bench gives 16.88 dB at tt. The drawn array covers 49,801 um2 (254 um by 196 um).
