@@ -26,6 +26,7 @@ TAP_Y = 8.8
 DEVICE_Y = 10.0                    # bottom of every switch's diffusion
 TRACK_Y0 = 13.0
 PITCH = 0.7                        # horizontal met1 lines
+STEP = 1.3                         # switches in a row
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -167,7 +168,7 @@ def nfet(x, width, length, left, gate, right, y=DEVICE_Y, bridge=None):
         box(LI, inner, first - 0.165, outer, first + (count - 1) * 0.34 + 0.165)
         if side == bridge:
             # li across to the neighbour's contacts on the same net, which spares this plate a drop
-            reach_x = cx + side * (1.3 - 2 * offset)
+            reach_x = cx + side * (STEP - 2 * offset)
             box(LI, min(inner, reach_x + side * 0.085), first - 0.165, max(inner, reach_x + side * 0.085), first + 0.165)
             continue
         pad = first + (count - 1) * 0.34
@@ -291,7 +292,7 @@ for column in range(-1, 13):
 
 p_devices = stage_switches("P", "A") + stage_switches("P", "B")
 n_devices = stage_switches("N", "A") + stage_switches("N", "B")
-placed = place(p_devices, -0.8, -1.3, reserved)
+placed = place(p_devices, -0.8, -STEP, reserved)
 for (x, (width, left, gate, right, *bridged)), (_, n_left, _, n_right, *_) in zip(placed, n_devices):
     nfet(x, width, 0.3, left, gate, right, bridge=-1 if bridged else None)
     nfet(-x, width, 0.3, n_right, gate, n_left, bridge=1 if bridged else None)
@@ -365,7 +366,7 @@ box(MET3, strip_left - 1.2, strip_base - PLATE, -strip_left + 1.2, strip_top + P
 precharge = [(0.42, "pc2p", f"TRIM{i}", f"k{i}p") for i in range(4)]
 precharge += [(0.5, "PCP", "DP", "pc2p"), (0.5, "PCP", "DP", "pc3p")]
 to_n = {"pc2p": "pc2n", "pc3p": "pc3n", "PCP": "PCN"}
-for x, (width, left, gate, right) in place(precharge, -0.8, -1.3, strip_reserved):
+for x, (width, left, gate, right) in place(precharge, -0.8, -STEP, strip_reserved):
     nfet(x, width, 0.3, left, gate, right, strip_device_y)
     nfet(-x, width, 0.3, to_n.get(right, right[:-1] + "n"), gate, to_n.get(left, left[:-1] + "n"), strip_device_y)
     strip_reach_x = abs(x) + 1.0
