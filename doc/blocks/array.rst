@@ -166,7 +166,7 @@ The nets that switch inside the valid window couple to the inputs as follows. DP
 
 The precharge couplings come from the crossings of the precharge drops and side routes with the input tracks. In the drawing before, INN lay one track nearer the precharge lines than INP and carried about 50 aF more from pc2p and pc2n. The upper VCM track now lies between them, and INP and INN match within 1 aF. The VCM couplings come mostly from the input drops that cross the lower VCM track and from each input's run beside its VCM track behind a shield. Earlier still, INP had 7.3 fF to pc3p and 7.2 fF to pc3n, and INN 7.2 fF to each of pc2p and pc2n, and XP and XN had 7.1 fF to pc2p and pc2n. Every coupling of a stage's plates to the precharge nets is equal on the P and N paths within 1 aF.
 
-On this drawing the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin --samples 0``, extracted array, other blocks as schematics) gives 9.1 MOhm, a DC gain of 30.47 dB and a valid_ripple of 0.158%. Before the bottom-plate reset, gave 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. The drawing before that, with the precharge tracks beside the inputs, gave 10.9 MOhm and 0.42%. On that drawing, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
+On this drawing the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin --samples 0``, extracted array, other blocks as schematics) gives 9.1 MOhm, a DC gain of 30.47 dB and a valid_ripple of 0.158%. Before the bottom-plate reset, the same bench gave 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. The drawing before that, with the precharge tracks beside the inputs, gave 10.9 MOhm and 0.42%. On that drawing, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
 
 Two other channels were run on the same bench. Ordering each stage b1 t1 t2 b2 b3 t3 puts every bottom-plate track beside its own top plate or a plate on its own pin in sampling. It cut t1 to b2 from 8 to 12 fF to 2 to 3 fF and t2 to b3 from 6 to 7 fF to 1 to 3 fF, but t1 to t2 and b2 to b3 grew by as much, and in hold those two lie across C2, which then shares its charge with them. That charge is drawn from the pins in the next sampling phase just as t1 to b2 draws it. The order gave 10.0 MOhm, the same figure, and 0.02 dB less array gain at tt, so it was not kept. An empty pitch at each of the eight places where one capacitor's tracks meet the next cut those couplings by about 40%, but the taller channel added more to the plates' capacitance to VSSA, and R_in fell to 9.1 MOhm. In both cases the charge drawn is set by the total a plate sees outside its own capacitor, not by which neighbour it is.
 
