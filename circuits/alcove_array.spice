@@ -47,12 +47,12 @@ XMV3 VCM V b3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1
 .ends alcove_array_stage
 
 * PRECHARGE CAPACITORS OF ONE PATH
-* C_PC3 is large, so the charge it gives is C_BP times the line step and hardly
-* moves with the MIM corner; the trimmed C_PC2 sits where a code step is about
-* 3% of the null. C_PC1 is left out: only the total charge counts.
+* With the bottom plates on VCM before sampling, the null needs little more
+* than the hold charge of b2 and b3, so C_PC3 is one small unit and the null
+* sits inside the bank at both MIM corners. C_PC1 is left out: only the total
+* charge counts.
 .subckt alcove_array_precharge VSSA LINE PC2 PC3 DP TRIM0 TRIM1 TRIM2 TRIM3
-XCPC3A PC3 VSSA sky130_fd_pr__cap_mim_m3_1 W=8 L=8      $ two 8 um units, 133 fF each
-XCPC3B PC3 VSSA sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCPC3 PC3 VSSA sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3   $ 40 fF
 
 * binary bank on C_PC2, LSB 6 fF
 XCB0 k0 VSSA sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58

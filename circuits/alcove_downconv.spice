@@ -5,21 +5,21 @@
 * its bottom plate (m1 to m4), so a pair needs no switch inside it. In the
 * parallel phase the tops of C1 to C4 go to PCP, the tops of C5 to C8 to PCN,
 * and the shared bottoms to VCM.
-XC1 t1 m1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11   $ 250 fF, M = 8; line gain near 1 into the array's load
-XC5 t5 m1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC2 t2 m2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC6 t6 m2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC3 t3 m3 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC7 t7 m3 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC4 t4 m4 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XC8 t8 m4 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XC1 t1 m1 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7   $ 500 fF, M = 8: line gain near 1, little switch charge on the lines
+XC5 t5 m1 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XC2 t2 m2 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XC6 t6 m2 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XC3 t3 m3 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XC7 t7 m3 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XC4 t4 m4 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
+XC8 t8 m4 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 
 * ESTIMATED WIRE LOADS
-* two bottom plates of 11.6 um over field a pair: 3.3 fF area, 3.8 fF edge, 0.9 fF routing
-CW_M1 m1 VSSA 8f
-CW_M2 m2 VSSA 8f
-CW_M3 m3 VSSA 8f
-CW_M4 m4 VSSA 8f
+* two bottom plates of 16.3 um over field a pair: 6.6 fF area, 5.3 fF edge, 1.1 fF routing
+CW_M1 m1 VSSA 13f
+CW_M2 m2 VSSA 13f
+CW_M3 m3 VSSA 13f
+CW_M4 m4 VSSA 13f
 * top plates, routing only
 CW_T1 t1 VSSA 1f
 CW_T2 t2 VSSA 1f
@@ -33,7 +33,7 @@ CW_T8 t8 VSSA 1f
 * SERIES SWITCHES
 * String nodes span 0.45 to 1.15 V. Both devices of a gate are weakest near
 * 0.85 V at ss_cold, where W/L of 6.7 and 13 still give about 0.9 MOhm; into
-* the 31 fF string and 250 fF units that settles inside the two cycles.
+* the 63 fF string and 500 fF units that settles inside the two cycles.
 * Larger gates raised the line error through their junctions and channel charge.
 XMS0N OUTP DS t1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS0P OUTP DS_B t1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
