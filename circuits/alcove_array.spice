@@ -49,8 +49,8 @@ XMV3 VCM V b3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1
 * PRECHARGE CAPACITORS OF ONE PATH
 * With the bottom plates on VCM before sampling, the null needs little more
 * than the hold charge of b2 and b3, so C_PC3 is one small unit and the null
-* sits inside the bank at both MIM corners. C_PC1 is left out: only the total
-* charge counts.
+* sits between codes 5 and 6 at tt. C_PC1 is left out: only the total charge
+* counts.
 .subckt alcove_array_precharge VSSA LINE PC2 PC3 DP TRIM0 TRIM1 TRIM2 TRIM3
 XCPC3 PC3 VSSA sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3   $ 40 fF
 
