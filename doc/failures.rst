@@ -8,7 +8,9 @@ DTLNA array and precharge
 
 - **The plan's precharge sizes turned R_in negative at cap high.** With C_PC = i C_BP / (4.875 - i) (6, 17 and 40 fF) and the bank on C_PC3, a charge model of one path gave R_in of -170 to -1000 MOhm at cap high with the code chosen at typical, because the small MIM units move by +25% and -21% while the wiring does not. C_PC3 is now a fixed 266 fF, which gives nearly C_BP times the line step at any corner, and the bank sits on C_PC2; C_PC1 is left out.
 
-- **R_in of -131 MOhm at ss_cold with the code chosen at typical.** With the charge model's guard of four codes (code 1), R_in was 48.5 MOhm at tt and 38.6 MOhm at ff_hot but negative at ss_cold: there the null moved about 2.7 codes toward over-compensation, against one code in the model. The guard is now five codes, which gives code 0 and 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot. The margin at ff_hot is thin, and a design whose null moves less between corners is still to be found.
+- **R_in of -131 MOhm at ss_cold with the code chosen at typical.** With the charge model's guard of four codes (code 1), R_in was 48.5 MOhm at tt and 38.6 MOhm at ff_hot but negative at ss_cold: there the null moved about 2.7 codes toward over-compensation, against one code in the model. The guard became five codes, which gave code 0 and 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot.
+
+- **The null moved 24 nS between tt and ss_cold, most of it with the supply.** Split corners at code 0 put 12.7 nS of it on the 1.62 V supply, and a run with the drivers alone at 1.62 V showed that it came from the downconverter's switch drive: at 1.62 V its transmission gates sit near their dead band at CTA1's output level, and the line came out 9% larger than at 1.8 V. The bottom plates now go to VCM before sampling (VA, VB), which moved the whole curve but left the supply term as it was. The downconverter units went from 125 fF to 500 fF, which cut the line's change to under 1% in the downconv testbench, and C_PC3 shrank to one 40 fF unit to put the null inside the bank.
 
 Bias and CTA1
 -------------
@@ -35,6 +37,8 @@ Switch drivers and downconverter
 - **Trapezoidal integration rang on the bootstrap nodes at ss_cold and gave a 23% line error.** The bootstrapped cut needed Gear integration.
 - **The bootstrapped downconverter and current-limited drivers made the macro too slow to simulate.** With 250 devices between them the chain ran at 26 us of simulated time a CPU minute, so a 1.1 ms chain took 42 CPU minutes a corner; the bootstraps also put up to 2.24 V across devices at ff_hot during switching. Transmission gates of W/L 1/0.15 and 2/0.15 settle within the series phase at ss_cold over the whole 0.45 to 1.15 V span, and two-inverter drivers keep the edges near 5 to 20 ns. With 74 devices for both blocks the chain runs at about 147 us a CPU minute.
 - **Parallel switches could not clear a unit that started with a large charge.** From an arbitrary start (0.54 V on every unit) the tops sat near 1 V in the parallel phase, where a lone NMOS is off at ss_cold, and the line settled 19% low. The DR reset now empties every unit before each series phase, so after the first frame every plate is within 0.35 to 0.6 V.
+- **The lines settled in 2.94 frames once the testbench carried the array's real load.** The first downconv testbench hung 100 fF on each line. With the array's precharge group (287 fF at code 0, 377 fF at code 15) and its PA and PB phases taking charge off the same capacitors, each parallel phase left about 40% of the error, so the lines took 2.44 frames at code 0 and 2.94 at code 15 at tt, over the row's 2. The units are now 500 fF and C_PC3 is 40 fF, so the line load is a small fraction of the downconverter's 2 pF a line.
+
 - **Larger transmission gates raised the line error.** W/L of 3/0.3 and 6/0.3 doubled the line error at tt and ff_hot through their junctions and channel charge. The gates went back to the smallest size that settles at ss_cold.
 
 Testbenches and simulation

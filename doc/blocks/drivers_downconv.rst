@@ -15,7 +15,7 @@ The first cut had current-limited output stages (twelve devices a phase, 120 in 
      - Function
    * - VDDA, VSSA
      - supply, ground
-   * - SA_I PA_I HA_I SB_I PB_I HB_I DS_I DP_I DR_I RST_I EN_I
+   * - SA_I PA_I HA_I SB_I PB_I HB_I DS_I DP_I DR_I RST_I EN_I VA_I VB_I
      - sequencer phases from the bridges, VDDD level
    * - SA PA HA SB PB HB, each with _B
      - DTLNA sample, precharge and hold phases and their complements
@@ -23,6 +23,8 @@ The first cut had current-limited output stages (twelve devices a phase, 120 in 
      - downconverter series, parallel and reset phases and their complements
    * - RST RST_B
      - CTA1 reset and its complement
+   * - VA VB, each with _B
+     - bottom plates of stage A or B to VCM, and their complements
    * - EN_A EN_A_B
      - analog enable and its complement
 
@@ -38,6 +40,9 @@ The first cut had current-limited output stages (twelve devices a phase, 120 in 
    * - PA PB DS DR RST EN_A
      - 50 to 100
      - 0.84/1.2, 0.42/3
+   * - VA VB
+     - 20
+     - 0.84/1.2, 0.42/3
    * - every _B net (first inverter)
      - 30 to 50
      - 0.84/2.5, 0.42/3.5
@@ -45,17 +50,21 @@ The first cut had current-limited output stages (twelve devices a phase, 120 in 
 M:1 downconverter
 -----------------
 
-alcove_downconv holds eight 125 fF units (cap_mim_m3_1, 7.75 um square). In the series phase (DS) they form one string from OUTP to OUTN. In the parallel phase (DP) the tops of C1 to C4 go to PCP, the tops of C5 to C8 go to PCN, and every bottom goes to VCM, so PCP and PCN sit at VCM +- (OUTP - OUTN)/8 and swing +-87.5 mV at full scale.
+alcove_downconv holds eight 500 fF units (cap_mim_m3_1, 15.7 um square). In the series phase (DS) they form one string from OUTP to OUTN. In the parallel phase (DP) the tops of C1 to C4 go to PCP, the tops of C5 to C8 go to PCN, and every bottom goes to VCM, so PCP and PCN sit at VCM +- (OUTP - OUTN)/8 and swing +-87.5 mV at full scale.
 
 The string alternates the two groups (C1 C5 C2 C6 C3 C7 C4 C8 from OUTP), and each pair shares its bottom plate (m1 to m4), so only five series switches remain. The P tops and the N tops sit, on average, at the same level in the string, which keeps the top-plate parasitics from giving a first-order gain error.
 
 The series string fixes only the sum of the eight drops. The split into a P group and an N group leaves their difference, which is the common mode of the two lines, free, so switch charge would add up from frame to frame. Every cap is therefore emptied (top to bottom) in a reset phase DR, two cycles before each series phase (frame cycles 1 and 9). DR is a sequencer output of its own.
 
-The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 1/0.15 (NMOS) and 2/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the gate still has about 0.9 MOhm. Into the 16 fF string and the 125 fF units that settles well inside the two cycles of DS, so the dead band of design review R7 costs no frames (frames_1pct stays at 1.4 in every corner). Larger gates were tried: W/L of 3/0.3 and 6/0.3 doubled the line error through their junctions and channel charge. After the parallel phase every plate sits within 0.35 to 0.6 V, so the parallel and reset switches are plain NMOS at L = 0.3 um.
+The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 1/0.15 (NMOS) and 2/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the gate still has about 0.9 MOhm. Into the 63 fF string and the 500 fF units that settles inside the two cycles of DS, so the dead band of design review R7 costs no frames.
+
+The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units.
+
+The string now takes 63 fF from each CTA1 output when DS closes, four times the first cut's. That charge shows as a step on the outputs at the start of each series phase, which has not been measured with these units. Larger gates were tried: W/L of 3/0.3 and 6/0.3 doubled the line error through their junctions and channel charge. After the parallel phase every plate sits within 0.35 to 0.6 V, so the parallel and reset switches are plain NMOS at L = 0.3 um.
 
 A first cut with bootstrapped series switches (130 devices, with a local delay line ordering the edges) gave a line error below 1% of full scale, but put up to 2.24 V across devices at ff_hot during switching, needed Gear integration, and made the macro about four times slower to simulate. It is recorded in the failure notes.
 
-Every plate carries an estimated wire load: each shared bottom pair 5 fF (metal3 over field with its routing) and each top 1 fF.
+Every plate carries an estimated wire load: each shared bottom pair 13 fF (metal3 over field with its routing) and each top 1 fF.
 
 .. list-table:: alcove_downconv ports
    :header-rows: 1
@@ -77,4 +86,6 @@ Every plate carries an estimated wire load: each shared bottom pair 5 fF (metal3
    * - DR
      - reset phase
 
-The downconv testbench drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output), runs the phases through alcove_drivers, and loads each line with 100 fF through an NMOS, as the array does.
+The downconv testbench drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output) and runs every phase of the frame through alcove_drivers. Each line carries 18 fF of wire and the whole alcove_array, so the precharge group, its refresh switches and the PA and PB phases that take charge off the same capacitors onto the bottom plates are all the real ones. The array's inputs sit at the matching input level through 100 kOhm a side and its outputs see CTA1's input load. The five output cases run at code 0 and again at code 15. frames_1pct counts the frames from the first series phase until the line stays within 1% of full scale of its value at the seventh parallel phase, and line_err_pct compares that value with (OUTP - OUTN)/4, so it includes the charge that the precharge phases take.
+
+With 500 fF units and C_PC3 of 40 fF the lines settle within 0.94 frames at tt, ss_cold and ff_hot, at code 0 and code 15 alike (schematic). The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the same testbench. line_err_pct is 1.5% at tt and ss_cold and 3.3% at ff_hot.
