@@ -55,3 +55,8 @@ Testbenches and simulation
 - **The trim search failed every code past the null.** signoff exits 1 when the rin row is missed, and the search took that as a failed run. A code past the null is a valid measurement with a negative R_in; only a run that printed no figure counts as failed now.
 
 - **A 50 fF capacitor on the clock pin cost a third of the time steps.** The 1 kOhm source and 50 fF make a 50 ps corner at every edge, which the time-step control resolved at each of 32 edges a frame. The bridge behind the pin draws nothing, so the pin has its source resistance alone.
+
+Extraction and trim
+-------------------
+
+- **The drawn array left the R_in null outside the bank.** With C_PC3 at 40 fF, sized on the schematic with estimated wire loads, the extracted array gave R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt: the couplings between neighbouring tracks and units, which the schematic did not carry, draw charge from the pins in sampling. C_PC3 is now a 7.6 um unit (about 120 fF), which puts the null near code 7 on the extracted array, and the trim search runs on the extracted array.

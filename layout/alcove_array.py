@@ -325,7 +325,7 @@ spans.clear()
 # largest innermost, then C_PC3, then a dummy of C_PC3's size. Every bottom plate is VSSA on
 # one shared met3 plate.
 BANK = [1.58, 2.3, 3.31, 4.75]
-PC3 = 4.3                          # side of C_PC3, as in alcove_array_precharge
+PC3 = 7.6                          # side of C_PC3, as in alcove_array_precharge
 GAP = 1.5
 side_x = {"pc2p": -RING - 1.5, "pc3p": -RING - 2.5, "pc2n": RING + 1.5, "pc3n": RING + 2.5}
 channel_y = dict(tracks)
