@@ -2,10 +2,10 @@
 
 The chosen code is the last whose input conductance at typical is at least
 GUARD_NS. The guard is a conductance rather than a number of codes because the
-bank's step shrinks from about 7 nS near code 1 to about 1 nS past the null,
-while the corners move the whole curve by a conductance: from tt the curve
-moves about 11 nS toward over-compensation at ss_cold and about 8 nS the other
-way at ff_hot, and R_in of 40 MOhm is 25 nS.
+bank's step shrinks from about 15 nS near code 1 to about 1 nS past the null,
+while the corners move the whole curve by a conductance. On the extracted
+array the curve moves about 21 nS toward over-compensation at ss_cold (code 1
+gave 19.5 nS at tt and -1.6 nS at ss_cold), so the guard is 25 nS.
 """
 import argparse
 import concurrent.futures
@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
-GUARD_NS = 15.0
+GUARD_NS = 25.0
 CODE_FILE = ROOT / "circuits" / "trim_code.inc"
 RESULT_FILE = ROOT / "doc" / "trim_search.csv"
 FIGURE = re.compile(r"\brin_mohm=(?P<value>[-+0-9.eE]+|-?inf)")
