@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R1
      - At tt and +-5 mV with C_BP = 40 fF, a bottom plate preset to its hold voltage returns its charge to the opposite pin when sampling resumes, so exact precharge leaves R_in at 1/(12 C_BP f_s) = 21 MOhm and the null of input current lies near 1.3 times the exact charge.
      - high
-     - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code before the current changes sign, less a guard. The charge model asked for four codes; with four, R_in at ss_cold came out at -131 MOhm, so the guard is five codes.
+     - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code whose input conductance at typical is at least a guard, now 25 nS, the null's movement to ss_cold on the extracted array with margin. Since the second review the bottom plates go to VCM before sampling and C_PC3 is one 120 fF unit (see S7).
      - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 5 and 6, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt)
    * - R2
      - +5 mV through 100 kOhm a side at tt: with Cin = 1 pF each hand-over moved CTA1's input 40% of the way and 1% was reached 124 us after EN (151 to 171 us after a reading at -20 mV).
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R4
      - M = 4 gave precharge lines of +-175 mV, and with the typical code at cap high R_in turned negative.
      - high
-     - M = 8 with 125 fF units, lines +-87.5 mV; MIM spread of +12% and -11.5% (more for small units) carried in the sizing of the precharge capacitors.
+     - M = 8, lines +-87.5 mV; MIM spread of +12% and -11.5% (more for small units) carried in the sizing of the precharge capacitors. The units were 125 fF at first and are 500 fF since the second review (S4).
      - rin at ss_cold (cap high) and ff_hot (cap low) with the committed code
    * - R5
      - A trim search of full rin transients in one process, and a circuit fault rerunning the chain, took the CPU budget from 7 ms to 13.5 ms of chain time.
@@ -71,7 +71,7 @@ The whole macro as first-cut transistors was read again for faults between the b
      - At ff_hot a reset switch's drain junction leaks about 0.3 pA, which moves a floating CTA1 gate by hundreds of mV in 1 s, and its shot noise on the gate is in band.
      - high
      - Still open. The first cut's two-switch gate reset doubled the leakage through its collapsed inner node, so each gate now has one switch (0.32 pA at ff_hot, -0.98 V in 1 s on an NMOS gate, against 0.59 pA before). Five schemes were worked through with the measured leakage (CTA1 notes, section on leakage), and none holds bias, dynamic range and R_in together at ff_hot. A sixth, a half-frame reset with an input-plate cancelling capacitor, was reviewed before it was built and fails three rows (cases C1 to C6 below), so it is not built.
-     - cta1_leak at every corner with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node); signoff/pending row cta1_gate_drift
+     - cta1_leak with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node), run with signoff sim at tt, ss_cold and ff_hot; it has no row, so signoff run does not run it; signoff/pending row cta1_gate_drift
    * - S2
      - The output steps by about 3% when a hold opens, with the sign of the signal, so gain, THD and wake depended on when they were read.
      - high
@@ -85,8 +85,8 @@ The whole macro as first-cut transistors was read again for faults between the b
    * - S4
      - The downconv testbench loaded each line with a third of its real capacitance.
      - medium
-     - See the downconverter notes.
-     - downconv with the array's precharge groups at codes 0 and 15; row downconv_settle
+     - Each case of the testbench now carries a whole array (the signoff configuration supplies only listed cells, so the precharge group cannot stand alone) with every phase running, 18 fF of wire on each line and CTA1's input load, at codes 0 and 15. The 125 fF units then missed the row (2.44 and 2.94 frames at tt), so the downconverter units are 500 fF, which also steadied the line at 1.62 V.
+     - downconv at every corner, row downconv_settle (0.94 frames at tt, ss_cold and ff_hot)
    * - S5
      - Wake at ss_cold equalled the limit at 10 us resolution, and nothing checked READY against the output.
      - medium
@@ -95,13 +95,13 @@ The whole macro as first-cut transistors was read again for faults between the b
    * - S6
      - THD at 40 mVpp was 3.5 dB from the limit at tt, read at the end of each hold.
      - medium
-     - See the full-scale linearity notes in the downconverter notes.
-     - thd at every corner, row thd_transistors (at most -56 dBc)
+     - The compressing element was the IRB loop, whose line gain moved by 2 to 3% with amplitude: at ss_cold THD was -54.8 dBc, -60.2 dBc with a 1.8 V supply and -64.0 dBc with the downconverter's parallel phase held off. The bottom plates on VCM before sampling (less precharge) and 500 fF downconverter units bring it to -65.4, -66.6 and -65.2 dBc at tt, ss_cold and ff_hot.
+     - thd at every corner, row thd_transistors (at most -56 dBc); doc/failures.rst
    * - S7
      - The R_in null moves 3 to 5 codes between corners.
      - medium
-     - See the array notes.
-     - rin at every corner and at the crossings (make crossings), the trim search on the extracted array
+     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in is 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot, so the null still moves 33 nS and the 40 MOhm target and the 100 MOhm stretch are missed (signoff/pending row rin_spread).
+     - rin at every corner and at the crossings (make crossings, doc/crossings.rst), the trim search on the extracted array (doc/trim_search.csv), the split corners in the array notes
    * - S8
      - The review table said rin_check runs at every corner, the chain deck gave 1 mV a side for a 0.5 mV amplitude, README did not say that wake was read from frame averages, and CTA1's notes said two series switches keep the leakage low.
      - low

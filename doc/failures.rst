@@ -60,3 +60,9 @@ Extraction and trim
 -------------------
 
 - **The drawn array left the R_in null outside the bank.** With C_PC3 at 40 fF, sized on the schematic with estimated wire loads, the extracted array gave R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt: the couplings between neighbouring tracks and units, which the schematic did not carry, draw charge from the pins in sampling. C_PC3 is now a 7.6 um unit (about 120 fF), which puts the null near code 7 on the extracted array, and the trim search runs on the extracted array.
+
+Whole macro
+-----------
+
+- **THD of -54.8 dBc at ss_cold on the first extracted array.** The thd testbench (1 kHz, 40 mVpp, read at the valid windows) gave -57.8, -54.8 and -64.5 dBc at tt, ss_cold and ff_hot, with H3 dominant. At ss_cold with the supply at 1.8 V it gave -60.2 dBc, and with the downconverter's parallel phase held off it gave -64.0 dBc, so the compressing element was the IRB loop. The downconverter's line gain moved with amplitude by 2 to 3% (downconv testbench, 0.4 V against 0.7 V of output difference) at every corner, and the over-compensating precharge carried about 10% of the signal. With the bottom plates on VCM before sampling, less precharge is needed, and with 500 fF downconverter units the line holds its gain. THD is now -65.4, -66.6 and -65.2 dBc.
+- **Wake of 80.3 us at ss_cold against the 80 us target.** Read at the valid windows with the first wake-up sequence, the case after a reading at -20 mV settled in 90 us at ss_cold. Ending the CTA1 reset one frame earlier (cycle 19 instead of 35), which the cta1_loop runs with a 13.75 us reset showed to be enough, brought it to 80.3 us. With the IRB repairs and the extracted array it is still 80.3 us: near 1% the readings of stage A and stage B differ by about 0.4% (stage A's b1 carries 5 fF more), and the tail toward the settled value is slow at ss_cold. The row wake_margin stays listed in signoff/pending.

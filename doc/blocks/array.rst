@@ -101,9 +101,9 @@ The repairs, in the order they were tried (rin testbench, schematic):
 - C_PC3 of 40 fF brought the null toward the middle of the bank. At code 2 R_in was 49.6, 534 and 35.8 MOhm at tt, ss_cold and ff_hot, a spread of 26 nS, as large as the first cut's.
 - 500 fF downconverter units cut the move to ss_cold at code 2 from -18.3 nS to -11.8 nS (60.4 MOhm at tt, 211 MOhm at ss_cold).
 
-The trim search at tt (doc/trim_search.csv) finds the sign change between codes 5 and 6 and commits code 2, the last with at least 15 nS of input conductance. At that code R_in holds at least 40 MOhm at every corner and crossing we ran, but only just at ff_hot and with res and cap low, and the stretch of 100 MOhm at tt is missed.
+On the schematic the trim search at tt (codes 1 to 8) found the sign change between codes 5 and 6 and chose code 2, the last with at least 15 nS of input conductance. At that code R_in holds at least 40 MOhm at every corner and crossing we ran, but only just at ff_hot and with res and cap low, and the stretch of 100 MOhm at tt is missed.
 
-.. list-table:: R_in with the committed code 2 (rin testbench, schematic)
+.. list-table:: R_in with code 2 on the schematic (rin testbench, C_PC3 of 40 fF)
    :header-rows: 1
 
    * - Corner
@@ -135,6 +135,29 @@ The trim search at tt (doc/trim_search.csv) finds the sign change between codes 
      - 8.0
 
 The MIM corner is now the largest term: about 8 nS each way, against 3 to 4 nS in the first cut, because C_PC3 and the bank are no longer much larger than the bottom plates they share with. A trim that changes the line's gain by a ratio of MIM capacitors, with C_PC3 large again, would take most of it out and is the next step. The extracted bottom plates will move the null again, so the trim search must be rerun on the extracted array.
+
+On the extracted array
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above are from the schematic with estimated wire loads. The drawn array adds couplings between neighbouring tracks and units that draw charge from the pins in sampling, and with C_PC3 at 40 fF the null left the bank (R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt). C_PC3 is now a 7.6 um unit, about 120 fF. The trim search on the extracted array at tt (doc/trim_search.csv, make trim) finds the sign change between codes 5 and 6 again. At code 1 R_in was 51.4 MOhm at tt and -618.8 MOhm at ss_cold (development run of make test), so the curve moves about 21 nS toward over-compensation at ss_cold, and the guard is 25 nS, which commits code 0.
+
+.. list-table:: R_in with the committed code 0 (rin testbench, extracted array, other blocks schematic)
+   :header-rows: 1
+
+   * - Corner
+     - R_in (MOhm)
+     - Conductance (nS)
+   * - tt
+     - 35.9
+     - 27.8
+   * - ss_cold
+     - 122.6
+     - 8.2
+   * - ff_hot
+     - 24.2
+     - 41.3
+
+The tt figure is from the trim search and the others from development runs of the rin testbench at code 0. The null moves 33 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target is met at ss_cold alone and the stretch is missed. The crossings are in doc/crossings.rst.
 
 .. list-table:: alcove_array ports
    :header-rows: 1
