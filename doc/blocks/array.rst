@@ -320,8 +320,8 @@ Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF 
    * - tt
      - ss_cold
      - ff_hot
-   * - 16.76
-     - 16.51
+   * - 16.99
      - 16.74
+     - 16.98
 
-The same bench gives 17.71 dB at tt on the schematic with no wire loads. The drawing before the bottom-plate reset gave 17.17 dB at tt against 17.69 dB on its schematic, so the reset makes the stack more sensitive to the plates' parasitics. With every coupling to VCM, VA and VB taken out of the extracted netlist the bench gives 16.88 dB at tt. The drawn array covers 49,801 um2 (254 um by 196 um).
+These are from the clean-clone CI run on commit e062e36, with C_PC3 of 120 fF. With C_PC3 of 40 fF the drawing gave 16.76, 16.51 and 16.74 dB, and the same bench gave 17.71 dB at tt on its schematic with no wire loads. The drawing before the bottom-plate reset gave 17.17 dB at tt against 17.69 dB on its schematic, so the reset makes the stack more sensitive to the plates' parasitics. With every coupling to VCM, VA and VB taken out of the extracted netlist the bench gives 16.88 dB at tt. The drawn array covers 50,525 um2 with C_PC3 of 120 fF (alcove_array.area_um2 in the same CI run), 49,801 um2 with 40 fF.

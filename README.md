@@ -13,34 +13,44 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from transistor simulation of the schematic (SPICE netlists with junction areas and estimated wire loads; nothing is extracted yet) in `signoff run signoff/alcove.toml` of the clean-clone CI run on commit "Correct the CPU figures in the notes and drop the top netlist's header" (2026-12-20), with the committed trim code 0 where a row uses it. The model rows are not measured yet.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36 ("Run each block's shortest bench at the crossings and the mismatch runs, and commit their table", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown) and the downconverter testbench simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. Every figure of the whole macro is read at the output's valid window (see Timing). The model rows and the sequencer's testbench and flow are not built yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 31.02 | 31.05 | 31.04 |
-| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 31.05 | 31.08 | 31.06 |
-| rin: input resistance, committed code (MOhm) | at least 20 | 32.3 | 148.6 | 28.9 |
-| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 31.2 to 32.3 | | |
-| rin_stretch (MOhm, stretch) | at least 100 | 32.3 (missed) | | |
-| wake: EN to output within 1% (us) | at most 100 | 80 | 100 | 80 |
-| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.24 | | |
-| pdown: power-down analog current (nA) | at most 100 | | | 0.14 |
-| cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 |
-| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.4 | 85.3 | 85.6 |
-| bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 |
-| downconv_settle: precharge lines within 1% (frames) | at most 2 | 1.44 | 1.44 | 1.44 |
-| drivers_leak: drivers with every phase low (nA) | at most 40 | 0.043 | 0.036 | 0.079 |
-| dr, thd, nef_stretch, model_gain (model) | | not measured | | |
-| seq_bench, seq_reset, seq_slack, seq_route | | not measured | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.72 | 30.71 | 30.66 | extracted array |
+| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.74 | 30.80 | 30.69 | extracted array |
+| rin: input resistance, committed code (MOhm) | at least 20 | 35.9 | 122.6 | 24.2 | extracted array |
+| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 34.9 to 39.6 | | | extracted array |
+| rin_stretch (MOhm, stretch) | at least 100 | 35.9 (missed) | | | extracted array |
+| wake: EN to output within 1% (us) | at most 100 | 70.3 | 80.3 | 60.3 | extracted array |
+| wake_margin: the same with 20% margin (us) | at most 80 | 70.3 | 80.3 (missed) | 60.3 | extracted array |
+| wake_ready: output error at READY (%) | at most 1 | 0.28 | 0.78 | 0.36 | extracted array |
+| valid_ripple: output over the valid window (%) | at most 0.25 | 0.12 | 0.16 | 0.13 | extracted array |
+| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -65.4 | -66.6 | -65.2 | extracted array |
+| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.37 | | | extracted array |
+| pdown: power-down analog current (nA) | at most 100 | | | 0.16 | extracted array |
+| cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 | schematic |
+| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.2 | 85.5 | schematic |
+| bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 | schematic |
+| downconv_settle: precharge lines within 1% (frames) | at most 2 | 0.94 | 0.94 | 0.94 | extracted array |
+| drivers_leak: drivers with every phase low (nA) | at most 40 | 0.051 | 0.043 | 0.093 | schematic |
+| rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
+| array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.99 | 16.74 | 16.98 | extracted |
+| dr, thd, nef_stretch, model_gain (model) | | not measured | | | |
+| seq_bench, seq_reset, seq_slack, seq_route | | not measured | | | |
 
-The wake figure is read from 10 us frame averages, so its resolution is 10 us; at ss_cold it meets the limit with no margin. The bias draws 0.51 uA and CTA1 1.86 uA at tt (cta1_loop and bias_start); the rest of the 5.24 uW is the switch drivers and the switched capacitance.
+Both configurations ran whole: signoff/alcove.toml ended SIGNOFF OPEN, with only the model's and the sequencer's rows and wake_margin open, and signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught, as was the planted fault of alcove.toml. The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21): every row holds at every crossing, and R_in is lowest, 31.1 MOhm, with ss devices and passives low.
+
+The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extracted layout the six bottom plates of the P path total 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
+
+![alcove_array layout](doc/array_layout.png)
 
 ## Ports
 
 | Port | Dir | Level | Function |
 |---|---|---|---|
 | INP, INN | in | VCM +- 20 mV | Differential input, full scale 40 mVpp |
-| VCM | in | 0.45 V | Input common mode; reference of the precharge lines and of CTA1's input plates |
+| VCM | in | 0.45 V | Input common mode; reference of the precharge lines, of the bottom-plate reset and of CTA1's input plates |
 | OUTP, OUTN | out | common mode 0.84 to 0.95 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load; valid in the window below |
 | CLK | in | VDDD | 1.6 MHz |
 | EN | in | VDDD | Low until VDDA, VDDD and CLK are valid; high wakes the macro; low resets the sequencer and powers down |
@@ -75,35 +85,32 @@ Block notes are in doc/blocks, the review of the plan in doc/design_review.rst a
 
 ## Trim
 
-The code is chosen at typical by `make trim` as the last code before the input current changes sign, less five codes. The search of 2026-12-20 (doc/trim_search.csv, schematic, tt) found the sign change between codes 5 and 6, inside the bank, so the committed code is 0 and the committed and untrimmed R_in at tt are the same, 32.3 MOhm. A guard of four codes (code 1, 48.5 MOhm at tt) left R_in at -131 MOhm at ss_cold; see doc/failures.rst.
+The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 25 nS, because from tt the null moves about 21 nS toward over-compensation at ss_cold. The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt) finds the sign change between codes 5 and 6, inside the bank, and commits code 0, which is also the untrimmed code. With code 1 (51.4 MOhm at tt) R_in was -619 MOhm at ss_cold.
 
-| Code | R_in at tt (MOhm, schematic) |
+| Code | R_in at tt (MOhm, extracted array) |
 |---|---|
-| 0 (untrimmed, committed) | 32.3 |
-| 1 | 48.5 |
-| 3 | 115 |
-| 5 | 468 |
-| 6 | -2405 |
-| 15 | -79.5 |
+| 0 (untrimmed, committed) | 35.9 |
+| 1 | 51.4 |
+| 3 | 119 |
+| 5 | 17510 |
+| 6 | -292 |
+| 15 | -35.5 |
 
 ## Simulation cost
 
-User CPU time of `signoff sim signoff/alcove.toml BENCH --corner tt` on this machine on 2026-12-20, one ngspice thread a run, including about 2 s of model loading (pdown at ff_hot, its only corner).
+The clean-clone `.ci/run` above took 950 s on 8 cores, of which the two signoff runs took most. Wall time of each run in it, one ngspice thread a run, from its run folder's file times:
 
-| Bench | Simulated time | CPU (s) |
+| Bench | Simulated time | Run (s) |
 |---|---|---|
-| chain | 1.1 ms | 448, so 147 us of chain time a CPU minute |
-| rin | 0.39 ms | 341 |
-| wake | 0.56 ms | 282 |
-| pdown | 40 us | 12 |
-| cta1_loop | 40 us and two .ac sweeps | 8.5 |
-| bias_start | 60 us, two cases | 53 |
-| downconv | 31 us, five cases | 146 |
-| drivers | 40 us | 9.3 |
-| rin_check | 0.39 ms, a resistor | 2.1 |
+| chain, thd | 1.11 ms | 295 to 321 |
+| rin | 0.39 ms | 207 to 217 |
+| wake | 0.56 ms, two cases | 133 to 135 |
+| downconv | 31 us, four cases, each with a whole array | 491 to 562 |
+| pdown, cta1_loop, drivers | 40 us | 4 to 5 |
+| bias_start | 60 us, two cases | 2 to 25 |
 
-The whole `.ci/run` took 12 to 16 minutes on 8 cores (727 s and 925 s in two runs in clean clones on 2026-12-20), of which signoff took most; rin runs six times at tt (the row and five mismatch samples).
+`make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's testbench and flow, the drawn array and its configuration of kind analog, the four planted faults and the datasheet.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's testbench and flow, the planted faults that need them, and the datasheet. It also lists the targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), the 20% wake margin at ss_cold, and a CTA1 testbench case whose cause is not found.
