@@ -54,22 +54,17 @@ def label(layer, name, x0, y0, x1, y1):
 
 
 # VIAS
-def via1(x, y):
-    square(VIA1, x, y, 0.15)
-    square(MET1, x, y, 0.32)
-    square(MET2, x, y, 0.32)
+def stacked(cut, cut_size, lower, lower_size, upper, upper_size):
+    def via(x, y):
+        square(cut, x, y, cut_size)
+        square(lower, x, y, lower_size)
+        square(upper, x, y, upper_size)
+    return via
 
 
-def via2(x, y):
-    square(VIA2, x, y, 0.2)
-    square(MET2, x, y, 0.37)
-    square(MET3, x, y, 0.37)
-
-
-def via3(x, y):
-    square(VIA3, x, y, 0.2)
-    square(MET3, x, y, 0.38)
-    square(MET4, x, y, 0.33)
+via1 = stacked(VIA1, 0.15, MET1, 0.32, MET2, 0.32)
+via2 = stacked(VIA2, 0.2, MET2, 0.37, MET3, 0.37)
+via3 = stacked(VIA3, 0.2, MET3, 0.38, MET4, 0.33)
 
 
 def contact(x, y):
