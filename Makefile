@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 include mk/cosim.mk
 
-.PHONY: all sim test pytest signoff layout plot trim crossings pending clean
+.PHONY: all sim seq test pytest signoff layout plot trim crossings pending clean
 
 all: cosim layout
 
@@ -15,6 +15,10 @@ all: cosim layout
 sim: cosim
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 	signoff sim $(CONFIG) rin --corner $(CORNER) --samples 0
+
+# SEQUENCER TESTBENCH AND RESET TEST
+seq:
+	$(PYTHON) tools/seq_rtl.py
 
 # TESTS
 test: pytest signoff

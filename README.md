@@ -13,7 +13,7 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36 ("Run each block's shortest bench at the crossings and the mismatch runs, and commit their table", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown) and the downconverter testbench simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. Every figure of the whole macro is read at the output's valid window (see Timing). The model rows and the sequencer's testbench and flow are not built yet.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36 ("Run each block's shortest bench at the crossings and the mismatch runs, and commit their table", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown) and the downconverter testbench simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. Every figure of the whole macro is read at the output's valid window (see Timing). The two sequencer rows come from `signoff sim signoff/alcove.toml seq_rtl --corner tt` on the commit that adds the sequencer's testbench, not from that CI run. The model rows and the sequencer's flow are not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -37,7 +37,9 @@ Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36
 | rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
 | array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.99 | 16.74 | 16.98 | extracted |
 | dr, thd, nef_stretch, model_gain (model) | | not measured | | | |
-| seq_bench, seq_reset, seq_slack, seq_route | | not measured | | | |
+| seq_bench: sequencer testbench failures | at most 0 | 0 | | | RTL, Icarus |
+| seq_reset: unknown outputs after power-up reset | at most 0 | 0 | | | RTL, Icarus |
+| seq_slack, seq_route | | not measured | | | |
 
 Both configurations ran whole: signoff/alcove.toml ended SIGNOFF OPEN, with only the model's and the sequencer's rows and wake_margin open, and signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught, as was the planted fault of alcove.toml. The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21): every row holds at every crossing, and R_in is lowest, 31.1 MOhm, with ss devices and passives low.
 
@@ -67,10 +69,11 @@ The wake-up runs from E0: two synchroniser cycles, the bias and the CTA1 reset u
 
 ## Using it
 
-The project needs ngspice 45, Verilator 5 (with g++ and make), Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machines. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Verilator 5 (with g++ and make), Icarus Verilog 13, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machines. signoff's last line is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ```
 make sim     # builds the sequencer library, then the chain and rin benches at tt
+make seq     # the sequencer's self-checking testbench and reset test in Icarus
 make test    # pytest, then signoff run on every configuration in signoff/ (each bench at tt, ss_cold and ff_hot)
 make trim    # trim search at tt: one rin run a code, writes circuits/trim_code.inc and doc/trim_search.csv
 make layout  # draws the DTLNA array, build/gds/alcove_array.gds
@@ -78,6 +81,8 @@ make plot    # draws doc/array_layout.png from that GDS
 ```
 
 The layout scripts need the klayout Python module, which the machine's EDA install provides. The drawn array is signed off in its own configuration (signoff/alcove_array.toml); its figures are in doc/blocks/array.rst.
+
+The sequencer's testbench (rtl/tb/alcove_seq_tb.sv) checks every output a quarter cycle after each clock edge against the frame table and the wake-up edges of Timing, every pair of phases that share a node for overlap, the wake order, EN dropped mid-frame, mid-wake-up and for less than a clock period, and READY against the slowest settling time of the wake bench. The reset test (rtl/tb/alcove_seq_reset_tb.sv) starts with EN low and CLK running, as at power-up, and counts the output bits that are unknown there and again three frames after EN rises. tools/seq_rtl.py runs both and prints `failures` and `unknown_outputs`.
 
 `.ci/run` installs what it needs, builds everything from source, runs `make test` and prints signoff/pending.
 
@@ -113,4 +118,4 @@ The clean-clone `.ci/run` above took 950 s on 8 cores, of which the two signoff 
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's testbench and flow, the planted faults that need them, and the datasheet. It also lists the targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), the 20% wake margin at ss_cold, and a CTA1 testbench case whose cause is not found.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's flow, the planted fault that needs the model, and the datasheet. It also lists the targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), the 20% wake margin at ss_cold, and a CTA1 testbench case whose cause is not found.
