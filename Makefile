@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 include mk/cosim.mk
 
-.PHONY: all sim test pytest signoff layout plot trim crossings pending clean
+.PHONY: all sim test pytest signoff layout plot trim crossings flow pending clean
 
 all: cosim layout
 
@@ -46,6 +46,12 @@ trim: cosim
 # writes doc/crossings.rst, failures included.
 crossings: cosim
 	$(PYTHON) tools/crossings.py
+
+# SEQUENCER FLOW
+# The kit's stock OpenROAD flow on two threads, then the slack at slow and
+# fast. It works in build/seq_flow.
+flow:
+	$(PYTHON) -m alcove.seq_flow
 
 pending:
 	@cat signoff/pending

@@ -13,7 +13,7 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36 ("Run each block's shortest bench at the crossings and the mismatch runs, and commit their table", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown) and the downconverter testbench simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. Every figure of the whole macro is read at the output's valid window (see Timing). The model rows and the sequencer's testbench and flow are not built yet.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36 ("Run each block's shortest bench at the crossings and the mismatch runs, and commit their table", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown) and the downconverter testbench simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. Every figure of the whole macro is read at the output's valid window (see Timing). The model rows and the sequencer's testbench are not built yet. The seq_slack and seq_route rows came later, from `signoff sim signoff/alcove.toml seq_flow --corner tt` outside CI (see Sequencer flow).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -37,7 +37,9 @@ Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36
 | rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
 | array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.99 | 16.74 | 16.98 | extracted |
 | dr, thd, nef_stretch, model_gain (model) | | not measured | | | |
-| seq_bench, seq_reset, seq_slack, seq_route | | not measured | | | |
+| seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.201 | | | routed sequencer |
+| seq_route: violations after detailed routing | at most 0 | 0 | | | routed sequencer |
+| seq_bench, seq_reset | | not measured | | | |
 
 Both configurations ran whole: signoff/alcove.toml ended SIGNOFF OPEN, with only the model's and the sequencer's rows and wake_margin open, and signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught, as was the planted fault of alcove.toml. The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21): every row holds at every crossing, and R_in is lowest, 31.1 MOhm, with ss devices and passives low.
 
@@ -75,9 +77,10 @@ make test    # pytest, then signoff run on every configuration in signoff/ (each
 make trim    # trim search at tt: one rin run a code, writes circuits/trim_code.inc and doc/trim_search.csv
 make layout  # draws the DTLNA array, build/gds/alcove_array.gds
 make plot    # draws doc/array_layout.png from that GDS
+make flow    # the sequencer through the stock OpenROAD flow, then its slack and routing violations
 ```
 
-The layout scripts need the klayout Python module, which the machine's EDA install provides. The drawn array is signed off in its own configuration (signoff/alcove_array.toml); its figures are in doc/blocks/array.rst.
+The layout scripts need the klayout Python module, and the sequencer flow needs the OpenROAD flow scripts at $FLOW_HOME (with Yosys and OpenROAD) and the SKY130 PDK at $PDK_ROOT. The machine's EDA install provides them. The drawn array is signed off in its own configuration (signoff/alcove_array.toml); its figures are in doc/blocks/array.rst.
 
 `.ci/run` installs what it needs, builds everything from source, runs `make test` and prints signoff/pending.
 
@@ -96,6 +99,17 @@ The code is chosen at typical by `make trim` on the extracted array as the last 
 | 6 | -292 |
 | 15 | -35.5 |
 
+## Sequencer flow
+
+`make flow` (`python3 -m alcove.seq_flow`) takes rtl/alcove_seq.sv through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the configuration and SDC in flow/alcove_seq. Yosys, floorplan, placement, clock tree, global and detailed routing run on two threads, and the routed block has 27 flip-flops in a 60 um square core. The script then times it in OpenROAD, one session a corner, each with one Liberty view loaded, parasitics from OpenRCX and the SDC's 5% derate (0.95 early, 1.05 late). It prints the smallest setup or hold slack and the detailed router's violation count, which is read from the flow's route metrics and must agree with the entries of its DRC report. A missing tool, report or figure ends the script with an error and no figure.
+
+| Corner | Liberty view | Extraction | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|---|---|
+| slow | ss, 1.60 V, -40 C | max | 45.80 | 0.894 |
+| fast | ff, 1.95 V, -40 C | min | 47.88 | 0.201 |
+
+The two views are the slowest and the fastest of the kit's views around the specification's 1.62 to 1.98 V and -40 to 85 C. On the same routed design the 100 C views gave more slack (46.22 ns setup with ss at 1.60 V, 0.215 ns hold with ff at 1.95 V). No ff view goes above 1.95 V, so the last 30 mV are left to the early derate. The setup slack is taken against the 50 ns that the SDC gives each phase output to settle after its clock edge, because neither the switch drivers nor the MCU sample the outputs on CLK. EN is asynchronous, so its removal check is dropped and its reset must reach every register within the same 50 ns. Hold is the binding check, on the cycle counter's lowest bit at the fast corner.
+
 ## Simulation cost
 
 The clean-clone `.ci/run` above took 950 s on 8 cores, of which the two signoff runs took most. Wall time of each run in it, one ngspice thread a run, from its run folder's file times:
@@ -109,8 +123,8 @@ The clean-clone `.ci/run` above took 950 s on 8 cores, of which the two signoff 
 | pdown, cta1_loop, drivers | 40 us | 4 to 5 |
 | bias_start | 60 us, two cases | 2 to 25 |
 
-`make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
+`make flow` took 67 s (86 s of CPU, two threads at most) and the seq_flow bench 69 s under `signoff sim`. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's testbench and flow, the planted faults that need them, and the datasheet. It also lists the targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), the 20% wake margin at ss_cold, and a CTA1 testbench case whose cause is not found.
+signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the sequencer's testbench, the planted faults that need them, and the datasheet. It also lists the targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), the 20% wake margin at ss_cold, and a CTA1 testbench case whose cause is not found.
