@@ -6,7 +6,7 @@ CORNER  ?= tt
 
 include mk/cosim.mk
 
-.PHONY: all sim seq test pytest signoff layout plot trim crossings flow pending clean
+.PHONY: all sim seq test pytest signoff layout plot datasheet trim crossings flow pending clean
 
 all: cosim layout
 
@@ -39,6 +39,13 @@ build/gds/alcove_array.gds: layout/alcove_array.py
 
 plot: build/gds/alcove_array.gds
 	$(PYTHON) layout/plot.py $< doc/array_layout.png
+
+# DATASHEET CURVES
+# from the spec folder of a whole signoff run of signoff/alcove.toml; LABEL names that run
+RUN   ?= build/signoff/alcove/spec
+LABEL ?= $(RUN)
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py $(RUN) --out doc --label "$(LABEL)"
 
 # TRIM SEARCH
 # One rin transient a code at typical, in parallel; writes circuits/trim_code.inc.
