@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from alcove import model
-from alcove.measure import harmonic_amplitudes, read_wrdata, thd_db
+from alcove.measure import frame_averages, harmonic_amplitudes, read_wrdata, thd_db
 from alcove.post import valid_readings
 
 ROOT = Path.cwd()
@@ -204,8 +204,10 @@ def transistor_gain(folder):
         inside = (instants > start) & (instants < end)
         if inside.sum() < 4:
             raise BenchError(f"{inside.sum()} valid windows in the {label} window, 4 expected")
-        span = (wave["time"] > start) & (wave["time"] < end)
-        levels[label] = (vout[inside].mean(), wave["vsrc"][span].mean(), wave["idda"][span].mean())
+        frames = int(round((end - start) / model.FRAME_S))
+        levels[label] = tuple([vout[inside].mean()] + [
+            frame_averages(wave["time"], wave[name], start, model.FRAME_S, frames).mean()
+            for name in ("vsrc", "idda")])
     gain = (levels["pos"][0] - levels["neg"][0]) / (levels["pos"][1] - levels["neg"][1])
     if gain <= 0:
         raise BenchError(f"transistor gain {gain:.4g} is not positive")

@@ -242,3 +242,44 @@ def test_netlist_names_of_model_nodes():
     assert netlist_node("pc2p", False) == "xarr.pc2p"
     assert netlist_node("d.m4", True) == "xdc.m4"
     assert netlist_node("OUTP", True) == "outp"
+
+
+# SHORT TRANSISTOR RUN
+
+def write_gain_wave(path, gain=35.0):
+    """A woken macro's record: holds as the sequencer makes them, and a supply
+    current with 20 us of spikes a frame sampled far more densely than the rest."""
+    frame = 10e-6
+    coarse = np.arange(0, 210.05e-6, 50e-9)
+    dense = np.concatenate([start + np.linspace(0, 40e-9, 81)
+                            for start in np.arange(0, 210e-6, 625e-9)])
+    t = np.unique(np.concatenate([coarse, dense]))
+    phase = np.mod(t, frame)
+    hold_a = np.where((phase >= 6.25e-6) & (phase < 9.375e-6), 1.8, 0.0)
+    hold_b = np.where((phase >= 1.25e-6) & (phase < 4.375e-6), 1.8, 0.0)
+    vsrc = np.where(t < 130.25e-6, 5e-3, -5e-3)
+    vout = gain * vsrc
+    spike = np.mod(t, 625e-9) < 20e-9
+    idda = np.where(spike, 30e-6, 3e-6)
+    columns = []
+    for values in (vsrc, vout, idda, hold_a, hold_b):
+        columns += [t, values]
+    np.savetxt(path / "gain_wave.txt", np.column_stack(columns))
+    window = (t >= 110e-6) & (t <= 130e-6)
+    piecewise = np.trapezoid(idda[window], t[window]) / 20e-6
+    return piecewise, idda[window].mean()
+
+
+def test_transistor_gain_and_time_averaged_current(tmp_path):
+    from alcove.model_bench import transistor_gain
+    piecewise, sample_mean = write_gain_wave(tmp_path)
+    gain, current = transistor_gain(tmp_path)
+    assert gain == pytest.approx(35.0, rel=1e-6)
+    assert current == pytest.approx(piecewise, rel=0.01)
+    assert sample_mean > 2 * piecewise
+
+
+def test_transistor_gain_needs_its_record(tmp_path):
+    from alcove.model_bench import transistor_gain
+    with pytest.raises((BenchError, ValueError)):
+        transistor_gain(tmp_path)
