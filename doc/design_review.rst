@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - At tt and +-5 mV with C_BP = 40 fF, a bottom plate preset to its hold voltage returns its charge to the opposite pin when sampling resumes, so exact precharge leaves R_in at 1/(12 C_BP f_s) = 21 MOhm and the null of input current lies near 1.3 times the exact charge.
      - high
      - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code whose input conductance at typical is at least a guard, now 25 nS, the null's movement to ss_cold on the extracted array with margin. Since the second review the bottom plates go to VCM before sampling and C_PC3 is one 120 fF unit (see S7).
-     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 5 and 6, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt)
+     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 5 and 6, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt); the model's pytest cases (exact precharge of every bottom plate with C_BP = 40 fF gives 20.8 MOhm in the charge network and in closed form, and no parasitics gives no input current)
    * - R2
      - +5 mV through 100 kOhm a side at tt: with Cin = 1 pF each hand-over moved CTA1's input 40% of the way and 1% was reached 124 us after EN (151 to 171 us after a reading at -20 mV).
      - high
@@ -71,7 +71,7 @@ The whole macro as first-cut transistors was read again for faults between the b
      - At ff_hot a reset switch's drain junction leaks about 0.3 pA, which moves a floating CTA1 gate by hundreds of mV in 1 s, and its shot noise on the gate is in band.
      - high
      - Still open. The first cut's two-switch gate reset doubled the leakage through its collapsed inner node, so each gate now has one switch (0.32 pA at ff_hot, -0.98 V in 1 s on an NMOS gate, against 0.59 pA before). Five schemes were worked through with the measured leakage (CTA1 notes, section on leakage), and none holds bias, dynamic range and R_in together at ff_hot. A sixth, a half-frame reset with an input-plate cancelling capacitor, was reviewed before it was built and fails three rows (cases C1 to C6 below), so it is not built.
-     - cta1_leak with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node), run with signoff sim at tt, ss_cold and ff_hot; it has no row, so signoff run does not run it; signoff/pending row cta1_gate_drift
+     - cta1_leak with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node), run with signoff sim at tt, ss_cold and ff_hot; it has no row, so signoff run does not run it; signoff/pending row cta1_gate_drift. The model's noise budget carries the leakage's shot noise at every corner (row dr, 51.6 dB at ff_hot, signoff/pending)
    * - S2
      - The output steps by about 3% when a hold opens, with the sign of the signal, so gain, THD and wake depended on when they were read.
      - high

@@ -66,3 +66,17 @@ Whole macro
 
 - **THD of -54.8 dBc at ss_cold on the first extracted array.** The thd testbench (1 kHz, 40 mVpp, read at the valid windows) gave -57.8, -54.8 and -64.5 dBc at tt, ss_cold and ff_hot, with H3 dominant. At ss_cold with the supply at 1.8 V it gave -60.2 dBc, and with the downconverter's parallel phase held off it gave -64.0 dBc, so the compressing element was the IRB loop. The downconverter's line gain moved with amplitude by 2 to 3% (downconv testbench, 0.4 V against 0.7 V of output difference) at every corner, and the over-compensating precharge carried about 10% of the signal. With the bottom plates on VCM before sampling, less precharge is needed, and with 500 fF downconverter units the line holds its gain. THD is now -65.4, -66.6 and -65.2 dBc.
 - **Wake of 80.3 us at ss_cold against the 80 us target.** Read at the valid windows with the first wake-up sequence, the case after a reading at -20 mV settled in 90 us at ss_cold. Ending the CTA1 reset one frame earlier (cycle 19 instead of 35), which the cta1_loop runs with a 13.75 us reset showed to be enough, brought it to 80.3 us. With the IRB repairs and the extracted array it is still 80.3 us: near 1% the readings of stage A and stage B differ by about 0.4% (stage A's b1 carries 5 fF more), and the tail toward the settled value is slow at ss_cold. The row wake_margin stays listed in signoff/pending.
+
+Model
+-----
+
+- **The model's CTA1 run stopped at its first time step at ss_cold and ff_hot.** The first deck loaded CTA1 with the downconverter's switches open, so the downconverter's plates had only 1 POhm paths and its junctions, and the transient gave up after 1e-10 s (timestep too small at a series switch's drain). With the downconverter in its series phase, the state it is in during the holds, the run goes through at every corner.
+- **With gmin at 1e-18 for the leakage operating point, the bias settled in its zero-current state at ss_cold.** CTA1's noise came out 16 times low and its input capacitance half. The operating point is now taken with gmin at 1e-15, which still adds about half of the kit's own gate leakage at tt, and the bench fails when the operating point draws more than 10% off the supply current after reset.
+- **CTA1 carried two instances named XSPA and two named XSPB.** The output-lift PMOS and the gate-reset NMOS of each side shared a name. ngspice kept both devices, because their model names differ, so no figure moved, but an extraction or LVS of the block would not have matched them. The lift switches are now XSLA and XSLB.
+- **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.6 uVrms at the input, against 4.5 uVrms for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1:
+
+  * the four gate-reset switches at the smallest size (W = 0.42 um, L = 0.15 um), for less junction: 52.1 dB;
+  * Cin and Cf doubled (ten input units and two feedback units on every gate), which halves the input-referred charge noise: 57.6 dB, with the stack moving CTA1's plates 40% a hold instead of 57%;
+  * both together: 58.1 dB.
+
+  The term scales as the square root of the leakage over Cin, so 70 dB needs about six times Cin or forty times less leakage on the gates. Neither fits this CTA1, and a refresh that bounds the random walk is the open case S1. The row dr stays listed in signoff/pending with its best figure.

@@ -13,7 +13,7 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36 ("Run each block's shortest bench at the crossings and the mismatch runs, and commit their table", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown) and the downconverter testbench simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. Every figure of the whole macro is read at the output's valid window (see Timing). The two sequencer rows come from `signoff sim signoff/alcove.toml seq_rtl --corner tt` on the commit that adds the sequencer's testbench, not from that CI run. The seq_slack and seq_route rows come from `signoff sim signoff/alcove.toml seq_flow --corner tt` outside CI (see Sequencer flow). The model rows are not built yet.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit ce68f9a ("Take the model's supply current as a time average over whole frames, not a mean of the time points", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbench and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -36,13 +36,16 @@ Every figure below is from the clean-clone CI run of `.ci/run` on commit e062e36
 | drivers_leak: drivers with every phase low (nA) | at most 40 | 0.051 | 0.043 | 0.093 | schematic |
 | rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
 | array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.99 | 16.74 | 16.98 | extracted |
-| dr, thd, nef_stretch, model_gain (model) | | not measured | | | |
+| dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.6 (missed) | model |
+| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.1 | -78.0 | -80.3 | model |
+| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.6 (missed) | 8.5 (missed) | 92.7 (missed) | model |
+| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.04 | 0.02 | 0.06 | model and extracted array |
 | seq_bench: sequencer testbench failures | at most 0 | 0 | | | RTL, Icarus |
 | seq_reset: unknown outputs after power-up reset | at most 0 | 0 | | | RTL, Icarus |
-| seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.201 | | | routed sequencer |
+| seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.20 | | | routed sequencer |
 | seq_route: violations after detailed routing | at most 0 | 0 | | | routed sequencer |
 
-Both configurations ran whole: signoff/alcove.toml ended SIGNOFF OPEN, with only the model's and the sequencer's rows and wake_margin open, and signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught, as was the planted fault of alcove.toml. The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21): every row holds at every crossing, and R_in is lowest, 31.1 MOhm, with ss devices and passives low.
+Both configurations ran whole. signoff/alcove.toml ended SIGNOFF OPEN with two rows open, dr (at ff_hot) and wake_margin (at ss_cold), both in signoff/pending with their attempts, and its three planted faults caught (pdown, seq_bench and thd). signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The dynamic range at ff_hot is set by the shot noise of the 0.32 pA leakage on each of CTA1's floating gates (the datasheet's noise budget). The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21): every row holds at every crossing, and R_in is lowest, 31.1 MOhm, with ss devices and passives low.
 
 The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extracted layout the six bottom plates of the P path total 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
 
@@ -60,13 +63,13 @@ The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units
 | TRIM0 to TRIM3 | in | VDDD | Static precharge code; 0 is untrimmed |
 | READY | out | VDDD | High from CLK edge E131, 82 us after EN, once the output has settled |
 | VDDA, VSSA | supply | 1.62 to 1.98 V | Analog blocks and switch drivers |
-| VDDD, VSSD | supply | VDDA +- 0.1 V | Sequencer |
+| VDDD, VSSD | supply | 1.62 to 1.98 V, within 0.1 V of VDDA | Sequencer |
 
 ## Timing
 
 Count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. The output holds one value per half-frame over the last cycle of each hold, the CLK cycle that ends at every eighth edge E8m from E32 on. This is the valid window, and the ADC should sample at its end. Over the window the differential output stays within 0.25% of its final value (row valid_ripple). Outside it the output steps by about 3% when a hold opens (2.8 to 3.1% in a development run of rin at tt on the first extracted array), because the hold switches release their channel charge onto CTA1's input plates, and spikes at the start of the downconverter's series phase. Every figure in this project is read 50 ns before the end of a valid window.
 
-The wake-up runs from E0: two synchroniser cycles, the bias and the CTA1 reset until E21, both stages sampling until E24, the first hold from E27, and READY from E131. EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops start in an unknown state and the macro has no power-on reset. The wake bench ramps both supplies over 100 us with EN low and CLK running before EN rises. The macro does not detect a supply dip. After any dip of VDDA or VDDD below 1.62 V with EN high, the MCU must hold EN low for at least two CLK cycles and wait for READY again; until then the outputs and READY carry no meaning.
+The wake-up runs from E0: two synchroniser cycles, the bias and the CTA1 reset until E21, stage A sampling until E24 and stage B without a break until E32, the first hold from E27, and READY from E131. EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops start in an unknown state and the macro has no power-on reset. The wake bench ramps both supplies over 100 us with EN low and CLK running before EN rises. The macro does not detect a supply dip. After any dip of VDDA or VDDD below 1.62 V with EN high, the MCU must hold EN low for at least two CLK cycles and wait for READY again; until then the outputs and READY carry no meaning.
 
 ## Using it
 
@@ -80,6 +83,7 @@ make trim    # trim search at tt: one rin run a code, writes circuits/trim_code.
 make layout  # draws the DTLNA array, build/gds/alcove_array.gds
 make plot    # draws doc/array_layout.png from that GDS
 make flow    # the sequencer through the stock OpenROAD flow, then its slack and routing violations
+make datasheet RUN=build/signoff/alcove/spec LABEL=...   # the datasheet's curves from a whole signoff run
 ```
 
 The layout scripts need the klayout Python module, and the sequencer flow needs the OpenROAD flow scripts at $FLOW_HOME (with Yosys and OpenROAD) and the SKY130 PDK at $PDK_ROOT. The machine's EDA install provides them. The drawn array is signed off in its own configuration (signoff/alcove_array.toml); its figures are in doc/blocks/array.rst.
@@ -88,7 +92,7 @@ The sequencer's testbench (rtl/tb/alcove_seq_tb.sv) checks every output a quarte
 
 `.ci/run` installs what it needs, builds everything from source, runs `make test` and prints signoff/pending.
 
-Block notes are in doc/blocks, the review of the plan in doc/design_review.rst and the design failures met so far in doc/failures.rst.
+The datasheet is doc/datasheet.rst. Block notes, the model's among them, are in doc/blocks, the review of the plan in doc/design_review.rst and the design failures met so far in doc/failures.rst.
 
 ## Trim
 
@@ -107,6 +111,8 @@ The code is chosen at typical by `make trim` on the extracted array as the last 
 
 `make flow` (`python3 -m alcove.seq_flow`) takes rtl/alcove_seq.sv through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the configuration and SDC in flow/alcove_seq. Yosys, floorplan, placement, clock tree, global and detailed routing run on two threads, and the routed block has 27 flip-flops in a 60 um square core. The script then times it in OpenROAD, one session a corner, each with one Liberty view loaded, parasitics from OpenRCX and the SDC's 5% derate (0.95 early, 1.05 late). It prints the smallest setup or hold slack and the detailed router's violation count, which is read from the flow's route metrics and must agree with the entries of its DRC report. A missing tool, report or figure ends the script with an error and no figure.
 
+Slack of the seq_flow bench in the CI run above:
+
 | Corner | Liberty view | Extraction | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|---|
 | slow | ss, 1.60 V, -40 C | max | 45.80 | 0.894 |
@@ -116,19 +122,20 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 ## Simulation cost
 
-The clean-clone `.ci/run` above took 950 s on 8 cores, of which the two signoff runs took most. Wall time of each run in it, one ngspice thread a run, from its run folder's file times:
+The clean-clone `.ci/run` above took 1394 s on 8 cores (23 minutes, 128 CPU minutes), of which the two signoff runs took most. Wall time of each run in it, one ngspice thread a run, from its run folder's file times at tt:
 
 | Bench | Simulated time | Run (s) |
 |---|---|---|
-| chain, thd | 1.11 ms | 295 to 321 |
-| rin | 0.39 ms | 207 to 217 |
-| wake | 0.56 ms, two cases | 133 to 135 |
-| downconv | 31 us, four cases, each with a whole array | 491 to 562 |
-| pdown, cta1_loop, drivers | 40 us | 4 to 5 |
-| bias_start | 60 us, two cases | 2 to 25 |
+| chain, thd | 1.11 ms | 414, 339 |
+| rin | 0.39 ms | 301 |
+| wake | 0.56 ms, two cases | 179 |
+| downconv | 31 us, four cases, each with a whole array | 597 to 622 |
+| model | 0.21 ms of the woken macro, CTA1 for 190 us, the capacitance runs | 95 to 102 |
+| seq_flow | the stock OpenROAD flow and two timing runs | 71 |
+| pdown, cta1_loop, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 0 to 25 |
 
-`make flow` took 67 s (86 s of CPU, two threads at most) and the seq_flow bench 69 s under `signoff sim`. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
+The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part of the specification that is not built yet: the Python model and its rows, the planted fault that needs the model, and the datasheet. It also lists the targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), the 20% wake margin at ss_cold, and a CTA1 testbench case whose cause is not found.
+signoff/pending lists every row that is not met. Two are rows of the specification's table or the project's own: the dynamic range at ff_hot, which the gate leakage of CTA1 limits to 51.6 dB (three attempts in doc/failures.rst, best 58.1 dB), and the 20% wake margin at ss_cold (80.3 us against 80 us). The others are targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), and a CTA1 testbench case whose cause is not found. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
