@@ -239,21 +239,21 @@ class FrontEnd:
         """Phases closed in one half cycle of the frame, 0 to 31."""
         cycle, second_half = divmod(half_cycle, 2)
         active = set()
-        if 1 <= cycle <= 6:
+        if 1 <= half_cycle <= 14:
             active.add(("a", "sample"))
         if cycle == 8:
             active.add(("a", "precharge"))
         if 10 <= cycle <= 14:
             active.add(("a", "hold"))
-        if 9 <= cycle <= 14:
+        if 17 <= half_cycle <= 30:
             active.add(("b", "sample"))
         if cycle == 0:
             active.add(("b", "precharge"))
         if 2 <= cycle <= 6:
             active.add(("b", "hold"))
-        if (cycle == 15 and second_half) or (cycle == 0 and not second_half):
+        if cycle == 15 and second_half:
             active.add(("a", "plates"))
-        if (cycle == 7 and second_half) or (cycle == 8 and not second_half):
+        if cycle == 7 and second_half:
             active.add(("b", "plates"))
         if cycle in (3, 4, 11, 12):
             active.add(("d", "series"))

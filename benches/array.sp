@@ -16,15 +16,15 @@ Rcm vcm_src vcm 1k
 
 * PHASES
 * The sequencer's frame table from t0, 2 ns edges through 1 kOhm, buffered by the macro's own drivers.
-Vsa sa_s 0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {6*tc} {tframe})
+Vsa sa_s 0 pulse(0 {vddd} {t0+0.5*tc}  {tedge} {tedge} {7*tc} {tframe})
 Vpa pa_s 0 pulse(0 {vddd} {t0+8*tc}  {tedge} {tedge} {1*tc} {tframe})
 Vha ha_s 0 pulse(0 {vddd} {t0+10*tc} {tedge} {tedge} {5*tc} {tframe})
-Vsb sb_s 0 pulse(0 {vddd} {t0+9*tc}  {tedge} {tedge} {6*tc} {tframe})
+Vsb sb_s 0 pulse(0 {vddd} {t0+8.5*tc}  {tedge} {tedge} {7*tc} {tframe})
 Vpb pb_s 0 pulse(0 {vddd} {t0+0*tc}  {tedge} {tedge} {1*tc} {tframe})
 Vhb hb_s 0 pulse(0 {vddd} {t0+2*tc}  {tedge} {tedge} {5*tc} {tframe})
 Vdp dp_s 0 pulse(0 {vddd} {t0+6*tc}  {tedge} {tedge} {1*tc} {tframe/2})
-Vva va_s 0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {1*tc} {tframe})
-Vvb vb_s 0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {1*tc} {tframe})
+Vva va_s 0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {0.5*tc} {tframe})
+Vvb vb_s 0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {0.5*tc} {tframe})
 Rsa sa_s sa_i 1k
 Rpa pa_s pa_i 1k
 Rha ha_s ha_i 1k

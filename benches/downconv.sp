@@ -13,19 +13,20 @@ Rcm vcm_s vcm 1k
 
 * PHASE SOURCES
 * The sequencer's frame table from t0, 2 ns edges through 1 kOhm. PB starts in
-* the second frame, once stage B has sampled. VA and VB start half a cycle into
-* cycles 15 and 7, as the sequencer's falling-edge flops make them.
-Vsa sa_s 0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {6*tc} {tframe})
+* the second frame, once stage B has sampled. SA, SB, VA and VB start half a
+* cycle into their cycles, as the sequencer's falling-edge flops make them, and
+* VA and VB end at the next rising edge.
+Vsa sa_s 0 pulse(0 {vddd} {t0+0.5*tc}  {tedge} {tedge} {7*tc} {tframe})
 Vpa pa_s 0 pulse(0 {vddd} {t0+8*tc}  {tedge} {tedge} {1*tc} {tframe})
 Vha ha_s 0 pulse(0 {vddd} {t0+10*tc} {tedge} {tedge} {5*tc} {tframe})
-Vsb sb_s 0 pulse(0 {vddd} {t0+9*tc}  {tedge} {tedge} {6*tc} {tframe})
+Vsb sb_s 0 pulse(0 {vddd} {t0+8.5*tc}  {tedge} {tedge} {7*tc} {tframe})
 Vpb pb_s 0 pulse(0 {vddd} {t0+16*tc} {tedge} {tedge} {1*tc} {tframe})
 Vhb hb_s 0 pulse(0 {vddd} {t0+18*tc} {tedge} {tedge} {5*tc} {tframe})
 Vds ds_s 0 pulse(0 {vddd} {t0+3*tc}  {tedge} {tedge} {2*tc} {tframe/2})
 Vdp dp_s 0 pulse(0 {vddd} {t0+6*tc}  {tedge} {tedge} {1*tc} {tframe/2})
 Vdr dr_s 0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {1*tc} {tframe/2})
-Vva va_s 0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {1*tc} {tframe})
-Vvb vb_s 0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {1*tc} {tframe})
+Vva va_s 0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {0.5*tc} {tframe})
+Vvb vb_s 0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {0.5*tc} {tframe})
 Rsa sa_s sa_i 1k
 Rpa pa_s pa_i 1k
 Rha ha_s ha_i 1k

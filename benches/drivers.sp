@@ -11,17 +11,17 @@ Vddd vddd 0 {vddd}
 * Two frames of the sequencer pattern from t0, then every input low.
 * Each source has 2 ns edges and 1 kOhm of output resistance, like a
 * bridge output driving a short wire.
-Vsa  sa_s  0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {6*tc} 10u 2)
+Vsa  sa_s  0 pulse(0 {vddd} {t0+0.5*tc}  {tedge} {tedge} {7*tc} 10u 2)
 Vpa  pa_s  0 pulse(0 {vddd} {t0+8*tc}  {tedge} {tedge} {1*tc} 10u 2)
 Vha  ha_s  0 pulse(0 {vddd} {t0+10*tc} {tedge} {tedge} {5*tc} 10u 2)
-Vsb  sb_s  0 pulse(0 {vddd} {t0+9*tc}  {tedge} {tedge} {6*tc} 10u 2)
+Vsb  sb_s  0 pulse(0 {vddd} {t0+8.5*tc}  {tedge} {tedge} {7*tc} 10u 2)
 Vpb  pb_s  0 pulse(0 {vddd} {t0+0*tc}  {tedge} {tedge} {1*tc} 10u 2)
 Vhb  hb_s  0 pulse(0 {vddd} {t0+2*tc}  {tedge} {tedge} {5*tc} 10u 2)
 Vds  ds_s  0 pulse(0 {vddd} {t0+3*tc}  {tedge} {tedge} {2*tc} 5u 4)
 Vdp  dp_s  0 pulse(0 {vddd} {t0+6*tc}  {tedge} {tedge} {1*tc} 5u 4)
 Vdr  dr_s  0 pulse(0 {vddd} {t0+1*tc}  {tedge} {tedge} {1*tc} 5u 4)
-Vva  va_s  0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {1*tc} 10u 2)
-Vvb  vb_s  0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {1*tc} 10u 2)
+Vva  va_s  0 pulse(0 {vddd} {t0+15.5*tc} {tedge} {tedge} {0.5*tc} 10u 2)
+Vvb  vb_s  0 pulse(0 {vddd} {t0+7.5*tc} {tedge} {tedge} {0.5*tc} 10u 2)
 Vrst rst_s 0 pulse(0 {vddd} 2u {tedge} {tedge} 2u 50u 1)
 Ven  en_s  0 pulse(0 {vddd} 1u {tedge} {tedge} 24u 50u 1)
 Rsa  sa_s  sa_i  1k

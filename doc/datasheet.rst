@@ -87,7 +87,7 @@ Ports
 Using it
 --------
 
-We count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. Each stage samples for six cycles and holds for five, and the two stages alternate, so the output carries a new value every half frame. The output holds that value over the last cycle of each hold, the cycle that ends at every eighth edge E8m from E32 on. This is the valid window. The ADC should sample at its end, where the differential output is within 0.25% of its value over the whole window (row valid_ripple). Outside the window the output steps by about 3% as a hold opens.
+We count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. Each stage samples for seven cycles (from the middle of one cycle to the middle of the seventh after it) and holds for five, and the two stages alternate, so the output carries a new value every half frame. The output holds that value over the last cycle of each hold, the cycle that ends at every eighth edge E8m from E32 on. This is the valid window. The ADC should sample at its end, where the differential output is within 0.25% of its value over the whole window (row valid_ripple). Outside the window the output steps by about 3% as a hold opens.
 
 * **Power-up.** EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops have no power-on reset. After a supply dip below 1.62 V with EN high, EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again.
 * **Wake-up.** EN high starts the bias and holds CTA1 in reset until E21, with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 80.3 us after EN at the slowest corner, so READY marks a settled output at every corner.

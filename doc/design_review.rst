@@ -90,7 +90,7 @@ The whole macro as first-cut transistors was read again for faults between the b
    * - S5
      - Wake at ss_cold equalled the limit at 10 us resolution, and nothing checked READY against the output.
      - medium
-     - Wake is read at every valid window (5 us resolution), each case against its own settled value. The wake-up is one frame shorter (the CTA1 reset ends at E21 instead of E37), which the cta1_loop development runs with a 13.75 us reset showed to be enough at tt and ss_cold. READY follows the output.
+     - Wake is read at every valid window (5 us resolution), each case against its own settled value. The wake-up is one frame shorter (the CTA1 reset ends at E21 instead of E37), which the cta1_loop development runs with a 13.75 us reset showed to be enough at tt and ss_cold. That left 80.3 us at ss_cold, set by the 100 kOhm source's settling of each stage, so sampling now lasts seven cycles instead of six (doc/failures.rst), and the wake-up takes 65.3, 70.3 and 60.3 us. READY follows the output.
      - rows wake, wake_margin (at most 80 us) and wake_ready (error at the first valid window after READY, at most 1%), at every corner and at the crossings
    * - S6
      - THD at 40 mVpp was 3.5 dB from the limit at tt, read at the end of each hold.

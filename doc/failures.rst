@@ -65,7 +65,7 @@ Whole macro
 -----------
 
 - **THD of -54.8 dBc at ss_cold on the first extracted array.** The thd testbench (1 kHz, 40 mVpp, read at the valid windows) gave -57.8, -54.8 and -64.5 dBc at tt, ss_cold and ff_hot, with H3 dominant. At ss_cold with the supply at 1.8 V it gave -60.2 dBc, and with the downconverter's parallel phase held off it gave -64.0 dBc, so the compressing element was the IRB loop. The downconverter's line gain moved with amplitude by 2 to 3% (downconv testbench, 0.4 V against 0.7 V of output difference) at every corner, and the over-compensating precharge carried about 10% of the signal. With the bottom plates on VCM before sampling, less precharge is needed, and with 500 fF downconverter units the line holds its gain. THD is now -65.4, -66.6 and -65.2 dBc.
-- **Wake of 80.3 us at ss_cold against the 80 us target.** Read at the valid windows with the first wake-up sequence, the case after a reading at -20 mV settled in 90 us at ss_cold. Ending the CTA1 reset one frame earlier (cycle 19 instead of 35), which the cta1_loop runs with a 13.75 us reset showed to be enough, brought it to 80.3 us. With the IRB repairs and the extracted array it is still 80.3 us: near 1% the readings of stage A and stage B differ by about 0.4% (stage A's b1 carries 5 fF more), and the tail toward the settled value is slow at ss_cold. The row wake_margin stays listed in signoff/pending.
+- **Wake of 80.3 us at ss_cold against the 80 us target.** Read at the valid windows with the first wake-up sequence, the case after a reading at -20 mV settled in 90 us at ss_cold. Ending the CTA1 reset one frame earlier (cycle 19 instead of 35), which the cta1_loop runs with a 13.75 us reset showed to be enough, brought it to 80.3 us, and the IRB repairs and the extracted array left it there. Near 1% the error fell by only about 0.69 a half frame, where the model's charge network, with ideal sources, gave 0.45 (the share of each hold into CTA1's input). With 10 kOhm instead of 100 kOhm a side the wake bench gave 50.3 us at ss_cold, so the tail was the source: six cycles of sampling through 2.4 us leave about 21% of the charge that each hold exchanged with CTA1's input on the stage, and the stage brings it back to its next hold. Sampling now runs for seven cycles, from the middle of cycle 0 to the middle of cycle 7, with VA and VB in the half cycle before it, which leaves about 16%. The wake bench gives 65.3, 70.3 and 60.3 us at tt, ss_cold and ff_hot.
 
 Model
 -----

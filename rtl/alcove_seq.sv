@@ -72,16 +72,14 @@ module alcove_seq (
 
   // PHASE DECODE
   logic waking;
-  logic sample_a, precharge_a, hold_a, sample_b, precharge_b, hold_b;
+  logic precharge_a, hold_a, precharge_b, hold_b;
   logic series, parallel, clear, reset_cta, settled;
 
   always_comb begin
     waking = (next_cycle <= HOLD_LAST);
 
-    sample_a    = (next_frame >= 4'd1) && (next_frame <= 4'd6);
     precharge_a = (next_frame == 4'd8);
     hold_a      = (next_frame >= 4'd10) && (next_frame <= 4'd14);
-    sample_b    = (next_frame >= 4'd9) && (next_frame <= 4'd14);
     precharge_b = (next_frame == 4'd0);
     hold_b      = (next_frame >= 4'd2) && (next_frame <= 4'd6);
     series      = (next_frame == 4'd3) || (next_frame == 4'd4) ||
@@ -91,30 +89,29 @@ module alcove_seq (
 
     // both stages sample through the bias wait and the CTA1 reset
     if (waking) begin
-      sample_a    = (next_cycle <= SAMPLE_A_LAST);
       precharge_a = 1'b0;
       hold_a      = 1'b0;
       precharge_b = 1'b0;
       hold_b      = 1'b0;
     end
-    if (next_cycle <= SAMPLE_B_LAST)
-      sample_b = 1'b1;
 
     reset_cta = (next_cycle <= RESET_LAST);
     settled   = (next_cycle >= READY_FIRST);
   end
 
   // OUTPUT REGISTERS
+  logic idle_a, idle_b;    // last idle cycle before each stage samples
+
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      {sa, pa, ha, sb, pb, hb, ds, dp, dr, rst, en_a, ready} <= '0;
+      {pa, ha, pb, hb, ds, dp, dr, rst, en_a, ready, idle_a, idle_b} <= '0;
     end else if (!enable_meta) begin
-      {sa, pa, ha, sb, pb, hb, ds, dp, dr, rst, en_a, ready} <= '0;
+      {pa, ha, pb, hb, ds, dp, dr, rst, en_a, ready, idle_a, idle_b} <= '0;
     end else begin
-      sa    <= sample_a;
+      idle_a <= running && !waking && (next_frame == 4'd15);
+      idle_b <= running && !waking && (next_frame == 4'd7);
       pa    <= precharge_a;
       ha    <= hold_a;
-      sb    <= sample_b;
       pb    <= precharge_b;
       hb    <= hold_b;
       ds    <= series;
@@ -126,20 +123,26 @@ module alcove_seq (
     end
   end
 
-  // BOTTOM PLATES TO VCM
-  // These run on the falling edge, from the middle of the first idle cycle
-  // after a stage's hold to the middle of the second (VA 15 to 0, VB 7 to 8),
-  // so each keeps half a cycle from the hold before it and from the sampling
-  // after it. Two idle cycles leave no room for a whole phase with an idle
-  // cycle on each side.
+  // SAMPLING AND BOTTOM PLATES TO VCM
+  // Sampling runs from the middle of cycle 0 to the middle of cycle 7 (stage
+  // A) and from 8 to 15 (stage B), so the 100 kOhm source has seven cycles to
+  // settle the stage. The plates go to VCM in the second half of the cycle
+  // before (15 and 7): set on the falling edge, cleared by the idle flag at
+  // the next rising edge. Every pair that shares a node keeps half a cycle.
+  logic plates_a, plates_b;
+
   always_ff @(negedge clk or negedge en) begin
     if (!en) begin
-      va <= 1'b0;
-      vb <= 1'b0;
+      {sa, sb, plates_a, plates_b} <= '0;
     end else begin
-      va <= running && (cycle > HOLD_LAST) && (frame == 4'd15);
-      vb <= running && (cycle > HOLD_LAST) && (frame == 4'd7);
+      sa <= enable_meta && ((cycle <= HOLD_LAST) ? (cycle <= SAMPLE_A_LAST) : (frame <= 4'd6));
+      sb <= enable_meta && ((cycle <= SAMPLE_B_LAST) || ((frame >= 4'd8) && (frame <= 4'd14)));
+      plates_a <= running && (cycle > HOLD_LAST) && (frame == 4'd15);
+      plates_b <= running && (cycle > HOLD_LAST) && (frame == 4'd7);
     end
   end
+
+  assign va = plates_a && idle_a;
+  assign vb = plates_b && idle_b;
 
 endmodule

@@ -16,9 +16,11 @@ Before each hold the precharge capacitors share their charge with the bottom pla
 - C_PC3 is one 7.6 um unit (about 120 fF). On the schematic 40 fF put the null between codes 5 and 6, but the drawn array's bottom plates and couplings draw more charge from the pins, and with 40 fF R_in on the extracted array rose only from 9.1 to 20.6 MOhm over the whole bank at tt. With 7.6 um the null sits near code 7 on the extracted array (rin at tt, codes 0 and 15, 35.9 and -35.5 MOhm).
 - C_PC2 is the binary trim bank: units of 1.58, 2.3, 3.31 and 4.75 um (about 6, 12, 24 and 48 fF), each behind an NMOS on its TRIM pin. C_PC2 shares with a bottom plate of about 30 fF, so the step shrinks as the code rises, from about 7 nS of input conductance near code 1 to about 1 nS at code 8 (doc/trim_search.csv).
 
-After each hold, and before the stage samples again, every bottom plate of the stage is put on VCM with its top floating (VA for stage A, VB for stage B). The charge that a bottom plate held in hold then goes to VCM instead of the opposite pin, which cuts the input current that the precharge must cancel. Each bottom plate has its own NMOS of W/L 0.42/0.3 to VCM. The sequencer makes VA and VB on the falling clock edge, because the two idle cycles between a hold and the next sampling leave no room for a whole phase with an idle cycle on each side.
+After each hold, and before the stage samples again, every bottom plate of the stage is put on VCM with its top floating (VA for stage A, VB for stage B). The charge that a bottom plate held in hold then goes to VCM instead of the opposite pin, which cuts the input current that the precharge must cancel. Each bottom plate has its own NMOS of W/L 0.42/0.3 to VCM, which settles a plate in a few ns.
 
-.. list-table:: Bottom-plate phases
+Sampling and the VCM phases use both clock edges. The 100 kOhm source settles a stage's 12 pF with a time constant of 2.4 us, so the stage keeps about 21% of the charge that a hold exchanged with CTA1's input after six cycles of sampling, and 16% after seven. That memory set the wake-up's slow tail (see the design failures). Sampling therefore runs for seven cycles, from the middle of cycle 0 to the middle of cycle 7 for stage A, and VA takes the half cycle before it.
+
+.. list-table:: Sampling and bottom-plate phases
    :header-rows: 1
 
    * - Phase
@@ -26,12 +28,18 @@ After each hold, and before the stage samples again, every bottom plate of the s
      - To
    * - VA (stage A bottom plates to VCM)
      - middle of cycle 15
+     - end of cycle 15
+   * - SA (stage A sampling)
      - middle of cycle 0
+     - middle of cycle 7
    * - VB (stage B bottom plates to VCM)
      - middle of cycle 7
+     - end of cycle 7
+   * - SB (stage B sampling)
      - middle of cycle 8
+     - middle of cycle 15
 
-Hold A ends at the start of cycle 15 and sampling A starts with cycle 1, so VA keeps half a cycle from each. VB sits the same way between hold B (cycles 2 to 6) and sampling B (cycles 9 to 14). Every other phase is unchanged.
+Hold A ends at the end of cycle 14 and precharge A starts with cycle 8, so every pair of phases on stage A's plates keeps half a cycle apart, and stage B sits the same way eight cycles later. Every other phase is on whole cycles.
 
 The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 fF, above the 6 to 48 fF of the bank and the 120 fF of C_PC3, so no precharge unit is that large, and the small units move more with the MIM corner (see below).
 

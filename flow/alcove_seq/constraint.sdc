@@ -22,16 +22,22 @@ set_load 0.05 $phases
 set_load 0.1 [get_ports ready]
 
 # The drivers and the MCU do not sample the outputs on CLK. Each output must
-# settle within 50 ns of its clock edge, a small part of the 625 ns idle cycle
-# between phases that share a node, so the outside takes the rest of the
-# period. VA and VB load on the falling edge.
+# settle within 50 ns of its clock edge, a small part of the half cycle
+# between phases that share a node, so the outside takes the rest. SA and SB
+# load on the falling edge. VA and VB are gates of a falling-edge and a
+# rising-edge register, so they are held to 50 ns from either edge.
 set settle_ns 50
-set rising_outputs [get_ports {sa pa ha sb pb hb ds dp dr rst en_a ready}]
-set falling_outputs [get_ports {va vb}]
+set rising_outputs [get_ports {pa ha pb hb ds dp dr rst en_a ready}]
+set falling_outputs [get_ports {sa sb}]
+set plate_outputs [get_ports {va vb}]
 set_output_delay -clock clk -max [expr {625 - $settle_ns}] $rising_outputs
 set_output_delay -clock clk -min 0 $rising_outputs
 set_output_delay -clock clk -clock_fall -max [expr {625 - $settle_ns}] $falling_outputs
 set_output_delay -clock clk -clock_fall -min 0 $falling_outputs
+set_output_delay -clock clk -max [expr {312.5 - $settle_ns}] $plate_outputs
+set_output_delay -clock clk -min 0 $plate_outputs
+set_output_delay -clock clk -clock_fall -max [expr {312.5 - $settle_ns}] -add_delay $plate_outputs
+set_output_delay -clock clk -clock_fall -min 0 -add_delay $plate_outputs
 
 # ASYNCHRONOUS RESET
 # EN has no phase relation to CLK, so removal is not checked. Its release is

@@ -5,40 +5,43 @@
 module alcove_seq_tb;
 
   localparam realtime PERIOD = 625ns;  // 1.6 MHz
-  localparam real SETTLING_US = 80.3;  // slowest EN to output within 1%: wake bench, ss_cold, extracted array
+  localparam real SETTLING_US = 70.3;  // slowest EN to output within 1%: wake bench, ss_cold, extracted array
 
   // OUTPUTS
   // Index order of the co-simulation wrapper's output vector
   localparam int OUTPUTS = 14;
   localparam int SA = 0, PA = 1, HA = 2, SB = 3, PB = 4, HB = 5, DS = 6, DP = 7;
   localparam int RST = 8, EN_A = 9, READY = 10, DR = 11, VA = 12, VB = 13;
-  localparam logic [OUTPUTS-1:0] PLATES = (1 << VA) | (1 << VB);  // loaded at the falling edge
+  localparam logic [OUTPUTS-1:0] FALLING = (1 << SA) | (1 << SB);  // loaded at the falling edge
+  localparam logic [OUTPUTS-1:0] PLATES = (1 << VA) | (1 << VB);    // set at the falling edge, cleared at the rising
 
   string names [OUTPUTS] = '{"sa", "pa", "ha", "sb", "pb", "hb", "ds", "dp", "rst", "en_a",
                              "ready", "dr", "va", "vb"};
 
   // FRAME TABLE
   // Bit n is set where the phase is high in cycle n of the frame. The cycle
-  // that starts at CLK edge Ek is cycle (k - 1) mod 16. VA and VB are high
-  // from the falling edge in their cycle to the falling edge in the next.
-  localparam logic [15:0] SAMPLE_A_CYCLES    = 16'b0000_0000_0111_1110;  // 1 to 6
+  // that starts at CLK edge Ek is cycle (k - 1) mod 16. SA and SB are high
+  // from the falling edge in their cycle to the falling edge in the next, and
+  // VA and VB from the falling edge in their cycle to the next rising edge.
+  localparam logic [15:0] SAMPLE_A_CYCLES    = 16'b0000_0000_0111_1111;  // middle of 0 to middle of 7
   localparam logic [15:0] PRECHARGE_A_CYCLES = 16'b0000_0001_0000_0000;  // 8
   localparam logic [15:0] HOLD_A_CYCLES      = 16'b0111_1100_0000_0000;  // 10 to 14
-  localparam logic [15:0] SAMPLE_B_CYCLES    = 16'b0111_1110_0000_0000;  // 9 to 14
+  localparam logic [15:0] SAMPLE_B_CYCLES    = 16'b0111_1111_0000_0000;  // middle of 8 to middle of 15
   localparam logic [15:0] PRECHARGE_B_CYCLES = 16'b0000_0000_0000_0001;  // 0
   localparam logic [15:0] HOLD_B_CYCLES      = 16'b0000_0000_0111_1100;  // 2 to 6
   localparam logic [15:0] SERIES_CYCLES      = 16'b0001_1000_0001_1000;  // 3, 4, 11, 12
   localparam logic [15:0] PARALLEL_CYCLES    = 16'b0100_0000_0100_0000;  // 6, 14
   localparam logic [15:0] CLEAR_CYCLES       = 16'b0000_0010_0000_0010;  // 1, 9
-  localparam logic [15:0] PLATES_A_CYCLES    = 16'b1000_0000_0000_0000;  // middle of 15 to middle of 0
-  localparam logic [15:0] PLATES_B_CYCLES    = 16'b0000_0000_1000_0000;  // middle of 7 to middle of 8
+  localparam logic [15:0] PLATES_A_CYCLES    = 16'b1000_0000_0000_0000;  // second half of 15
+  localparam logic [15:0] PLATES_B_CYCLES    = 16'b0000_0000_1000_0000;  // second half of 7
 
   // WAKE-UP EDGES
-  // E0 is the first CLK rise with EN high and every output loads from E1.
-  // Stage B samples on through cycles 7 and 8 of the second frame into its
-  // own sampling cycles, so it is high from E1 to E32 without a break.
+  // E0 is the first CLK rise with EN high. The rising-edge outputs load from
+  // E1, and SA and SB from the falling edge after E0. Stage B samples on
+  // into its own sampling cycles, so it is high without a break until the
+  // falling edge after E32, and stage A until the one after E24.
   localparam int RESET_END    = 21;   // bias and CTA1 reset from E1
-  localparam int SAMPLE_A_END = 24;   // both stages sample from E1
+  localparam int SAMPLE_A_END = 24;   // both stages sample from the falling edge after E0
   localparam int SAMPLE_B_END = 26;
   localparam int PHASES_FROM  = 25;   // precharge, hold and bottom plates follow the table
   localparam int PRECHARGE_AT = 25;   // first precharge (stage A)
@@ -122,9 +125,11 @@ module alcove_seq_tb;
   function automatic logic [OUTPUTS-1:0] expected_outputs(int k, int j);
     logic [OUTPUTS-1:0] value = '0;
 
+    if (j >= 0) begin
+      value[SA] = (j < SAMPLE_A_END) ? 1'b1 : table_bit(SAMPLE_A_CYCLES, j);
+      value[SB] = (j < SAMPLE_B_END) ? 1'b1 : table_bit(SAMPLE_B_CYCLES, j);
+    end
     if (k >= 1) begin
-      value[SA]    = (k < SAMPLE_A_END) || table_bit(SAMPLE_A_CYCLES, k);
-      value[SB]    = (k < SAMPLE_B_END) || table_bit(SAMPLE_B_CYCLES, k);
       value[PA]    = (k >= PHASES_FROM) && table_bit(PRECHARGE_A_CYCLES, k);
       value[HA]    = (k >= PHASES_FROM) && table_bit(HOLD_A_CYCLES, k);
       value[PB]    = (k >= PHASES_FROM) && table_bit(PRECHARGE_B_CYCLES, k);
@@ -136,7 +141,7 @@ module alcove_seq_tb;
       value[EN_A]  = 1'b1;
       value[READY] = (k >= READY_AT);
     end
-    if (j >= PHASES_FROM) begin
+    if (j >= PHASES_FROM && j == k) begin
       value[VA] = table_bit(PLATES_A_CYCLES, j);
       value[VB] = table_bit(PLATES_B_CYCLES, j);
     end
@@ -184,9 +189,9 @@ module alcove_seq_tb;
   end
 
   // OUTPUT EDGES
-  // Every output is registered, so any change away from its own clock edge
-  // or the fall of EN is a glitch or a wrong clock.
-  always @(outputs & ~PLATES) begin
+  // Every output is registered or a gate of two registers, so any change
+  // away from its own clock edges or the fall of EN is a glitch or a wrong clock.
+  always @(outputs & ~(FALLING | PLATES)) begin
     if (checking) begin
       checks++;
       if ($realtime != rise_time && $realtime != enable_low_time)
@@ -194,11 +199,19 @@ module alcove_seq_tb;
     end
   end
 
-  always @(outputs & PLATES) begin
+  always @(outputs & FALLING) begin
     if (checking) begin
       checks++;
       if ($realtime != fall_time && $realtime != enable_low_time)
-        fail("VA or VB changed away from a falling edge and the fall of EN");
+        fail("SA or SB changed away from a falling edge and the fall of EN");
+    end
+  end
+
+  always @(outputs & PLATES) begin
+    if (checking) begin
+      checks++;
+      if ($realtime != fall_time && $realtime != rise_time && $realtime != enable_low_time)
+        fail("VA or VB changed away from a clock edge and the fall of EN");
     end
   end
 
