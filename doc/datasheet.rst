@@ -11,7 +11,7 @@ alcove-frontend is a SKY130 hard-macro front end for a sensor-node MCU. It ampli
                  precharge (TRIM3..0) ◄── 8:1 downconverter ◄── OUTP, OUTN
    CLK, EN ──► sequencer ──► switch drivers        bias, power-down switches
 
-Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit ce68f9a (2026-12-21), which ran every bench at the three corners below.
+Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 8edc822 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 1.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -90,9 +90,9 @@ Using it
 We count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. Each stage samples for seven cycles (from the middle of one cycle to the middle of the seventh after it) and holds for five, and the two stages alternate, so the output carries a new value every half frame. The output holds that value over the last cycle of each hold, the cycle that ends at every eighth edge E8m from E32 on. This is the valid window. The ADC should sample at its end, where the differential output is within 0.25% of its value over the whole window (row valid_ripple). Outside the window the output steps by about 3% as a hold opens.
 
 * **Power-up.** EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops have no power-on reset. After a supply dip below 1.62 V with EN high, EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again.
-* **Wake-up.** EN high starts the bias and holds CTA1 in reset until E21, with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 80.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
+* **Wake-up.** EN high starts the bias and holds CTA1 in reset until E21, with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 70.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
 * **Reading.** A reading may last as long as the application needs, but see the limits below on CTA1's floating gates at 85 C.
-* **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 0, the untrimmed code, is the one chosen at typical on the extracted array (R_in against code in the figure below). The code must not change while EN is high.
+* **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 1 is the one chosen at typical on the extracted array (R_in against code in the figure below), and code 0 is untrimmed. The code must not change while EN is high.
 * **Power-down.** EN low opens every DTLNA switch, turns off the bias and CTA1, and pulls the outputs to VSSA. The stages keep the last reading's charge, which the next wake-up clears.
 
 Electrical characteristics
@@ -111,64 +111,64 @@ Electrical characteristics
      - Source
    * - Gain, 1 kHz 2 mVpp from 100 kOhm a side, code 0
      - 29 to 32
-     - 30.72
+     - 30.65
      - 30.71
-     - 30.66
+     - 30.61
      - dB
      - extracted array
-   * - DC gain of the woken macro, +-5 mV, code 0
+   * - DC gain of the woken macro, +-5 mV, code 1
      - 29 to 32
-     - 30.74
-     - 30.80
-     - 30.69
+     - 30.71
+     - 30.77
+     - 30.67
      - dB
      - extracted array
-   * - Input resistance, code 0
+   * - Input resistance, code 1
      - at least 20
-     - 35.9
-     - 122.6
-     - 24.2
+     - 38.1
+     - 139.5
+     - 30.0
      - MOhm
      - extracted array
    * - Input resistance, five mismatch samples at tt
      - at least 20
-     - 34.9 to 39.6
+     - 37.5 to 42.5
      -
      -
      - MOhm
      - extracted array
    * - EN to output within 1% of settled
      - at most 100
+     - 65.3
      - 70.3
-     - 80.3
      - 60.3
      - us
      - extracted array
    * - Output error at the first valid window after READY
      - at most 1
-     - 0.28
-     - 0.78
-     - 0.36
+     - 0.23
+     - 0.41
+     - 0.25
      - %
      - extracted array
    * - Output departure over the valid window
      - at most 0.25
-     - 0.12
+     - 0.11
      - 0.16
-     - 0.13
+     - 0.12
      - %
      - extracted array
    * - THD, 1 kHz 40 mVpp
      - at most -56 (project)
-     - -65.4
-     - -66.6
-     - -65.2
+     - -65.0
+     - -64.5
+     - -66.3
      - dBc
      - extracted array
    * - THD, 200 Hz 40 mVpp
      - at most -50
-     - -80.1
-     - -78.0
+     - -80.2
+     - -78.1
      - -80.3
      - dBc
      - model
@@ -188,21 +188,21 @@ Electrical characteristics
      - model
    * - NEF with the pi/2 factor and the whole VDDA current (estimate, stretch)
      - at most 4
-     - 9.6
+     - 9.5
      - 8.5
-     - 92.7
+     - 91.3
      -
      - model
    * - Model against transistors on untrimmed DC gain
      - at most 0.3
-     - 0.04
-     - 0.02
-     - 0.06
+     - 0.011
+     - 0.005
+     - 0.020
      - dB
      - model and extracted array
    * - Active VDDA power
      - at most 12
-     - 5.37
+     - 5.25
      -
      -
      - uW
@@ -237,7 +237,7 @@ Electrical characteristics
      - extracted array
    * - Sequencer worst setup or hold slack, slow and fast Liberty, 5% derate
      - at least 0
-     - 0.20
+     - 0.21
      -
      -
      - ns
@@ -272,7 +272,7 @@ The noise is an estimate. ngspice has no periodic noise analysis, so the model a
    * - Gate leakage shot noise
      - 2.05
      - 1.20
-     - 36.6
+     - 36.5
    * - Total
      - 3.64
      - 2.94
@@ -285,7 +285,7 @@ The leakage term at tt and ss_cold is mostly ngspice's gmin of 1e-15 S across ea
 Power
 -----
 
-At tt (1.8 V, 27 C) the macro draws 2.97 uA from VDDA (model's transistor run, two frames after wake-up). CTA1 and the bias draw 2.62 uA together (model's CTA1 run after reset, and cta1_loop), of which CTA1's tail carries 2.10 uA (cta1_loop). The rest is the switch drivers, the downconverter and the switched capacitance.
+At tt (1.8 V, 27 C) the macro draws 2.91 uA from VDDA (model's transistor run, two frames after wake-up). CTA1 and the bias draw 2.62 uA together (model's CTA1 run after reset, and cta1_loop), of which CTA1's tail carries 2.10 uA (cta1_loop). The rest is the switch drivers, the downconverter and the switched capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -300,13 +300,13 @@ At tt (1.8 V, 27 C) the macro draws 2.97 uA from VDDA (model's transistor run, t
      - 0.52
      - 0.93
    * - Switch drivers, downconverter and switched capacitance
-     - 0.35
-     - 0.63
+     - 0.29
+     - 0.52
    * - Whole macro
-     - 2.97
-     - 5.35
+     - 2.91
+     - 5.23
 
-The rin bench reads 5.37 uW over its own window (row power).
+The rin bench reads 5.25 uW over its own window (row power).
 
 Area
 ----
@@ -322,7 +322,7 @@ Transfer at full scale and its spectrum, from the model at tt: a 200 Hz tone of 
 
 .. image:: model_transfer.png
 
-Input conductance against TRIM code at tt, from the trim search on the extracted array (``make trim``, 2026-12-21, doc/trim_search.csv). The null lies between codes 5 and 6, and code 0 is kept because the null moves toward over-compensation at ss_cold.
+Input conductance against TRIM code at tt, from the trim search on the extracted array (``make trim``, 2026-12-21, doc/trim_search.csv). The null lies between codes 7 and 8, and code 1 is kept, the last with at least 25 nS, because the null moves toward over-compensation at ss_cold.
 
 .. image:: rin_trim.png
 
@@ -334,7 +334,7 @@ Limits not met
 --------------
 
 * **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves an NMOS gate about 1 V in 1 s, so at 85 C a reading of a second or more is not supported. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
-* **Wake margin at ss_cold.** The wake-up meets its 100 us limit everywhere but keeps the project's 20% margin only at tt and ff_hot: 80.3 us at ss_cold against 80 us.
-* **Input resistance targets.** R_in holds 20 MOhm at every corner, crossing and mismatch sample (lowest 24.0 MOhm, ff_hot mismatch), but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 35.9 MOhm at tt.
-* **NEF stretch.** 9.6 at tt against 4.
+* **Input resistance targets.** R_in holds 20 MOhm at every corner, crossing and mismatch sample (doc/crossings.rst), but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 38.1 MOhm at tt and 30.0 MOhm at ff_hot.
+* **Precharge line settling at one crossing.** With ff devices and passives high (1.8 V, 27 C) the downconverter's lines at code 15 settle within 1% in 2.44 frames against 2, because they alternate by up to 1.9 mV between the two refreshes of a frame. The three corners and the other crossings take 0.94 frames.
+* **NEF stretch.** 9.5 at tt against 4.
 * **Linearity in the model.** The model's THD leaves out switch charge and capacitor nonlinearity. The transistor row at 1 kHz is the binding figure.

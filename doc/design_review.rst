@@ -100,7 +100,7 @@ The whole macro as first-cut transistors was read again for faults between the b
    * - S7
      - The R_in null moves 3 to 5 codes between corners.
      - medium
-     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in is 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot, so the null still moves 33 nS and the 40 MOhm target and the 100 MOhm stretch are missed (signoff/pending row rin_spread).
+     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in was 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot (a spread of 33 nS). Seven-cycle sampling, made for the wake-up (S5), cut the spread to 26 nS: with code 1 R_in is 38.1, 139.5 and 30.0 MOhm, so the 40 MOhm target at tt and ff_hot and the 100 MOhm stretch are still missed (signoff/pending row rin_spread).
      - rin at every corner and at the crossings (make crossings, doc/crossings.rst), the trim search on the extracted array (doc/trim_search.csv), the split corners in the array notes
    * - S8
      - The review table said rin_check runs at every corner, the chain deck gave 1 mV a side for a 0.5 mV amplitude, README did not say that wake was read from frame averages, and CTA1's notes said two series switches keep the leakage low.

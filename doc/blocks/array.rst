@@ -147,25 +147,25 @@ The MIM corner is now the largest term: about 8 nS each way, against 3 to 4 nS i
 On the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The figures above are from the schematic with estimated wire loads. The drawn array adds couplings between neighbouring tracks and units that draw charge from the pins in sampling, and with C_PC3 at 40 fF the null left the bank (R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt). C_PC3 is now a 7.6 um unit, about 120 fF. The trim search on the extracted array at tt (doc/trim_search.csv, make trim) finds the sign change between codes 5 and 6 again. At code 1 R_in was 51.4 MOhm at tt and -618.8 MOhm at ss_cold (development run of make test), so the curve moves about 21 nS toward over-compensation at ss_cold, and the guard is 25 nS, which commits code 0.
+The figures above are from the schematic with estimated wire loads. The drawn array adds couplings between neighbouring tracks and units that draw charge from the pins in sampling, and with C_PC3 at 40 fF the null left the bank (R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt). C_PC3 is now a 7.6 um unit, about 120 fF. With six-cycle sampling the trim search on the extracted array found the sign change between codes 5 and 6 and committed code 0 (35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot, a spread of 33 nS). Seven-cycle sampling leaves less of each hold's charge on the stage, which moved the curve by about 6 nS at tt and cut the spread. The search now finds the sign change between codes 7 and 8 (doc/trim_search.csv, make trim) and commits code 1, the last with at least 25 nS.
 
-.. list-table:: R_in with the committed code 0 (rin testbench, extracted array, other blocks schematic)
+.. list-table:: R_in with the committed code 1 (CI run on 8edc822, extracted array, other blocks schematic)
    :header-rows: 1
 
    * - Corner
      - R_in (MOhm)
      - Conductance (nS)
    * - tt
-     - 35.9
-     - 27.8
+     - 38.1
+     - 26.3
    * - ss_cold
-     - 122.6
-     - 8.2
+     - 139.5
+     - 7.2
    * - ff_hot
-     - 24.2
-     - 41.3
+     - 30.0
+     - 33.3
 
-The tt figure is from the trim search and the others from development runs of the rin testbench at code 0. The null moves 33 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target is met at ss_cold alone and the stretch is missed. The crossings are in doc/crossings.rst.
+The null moves 26 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target is met at ss_cold alone and the stretch is missed. The crossings are in doc/crossings.rst.
 
 .. list-table:: alcove_array ports
    :header-rows: 1

@@ -33,7 +33,7 @@ CTA1's reset noise is a fixed offset after the one reset at wake-up and is left 
 What it leaves out
 ------------------
 
-* Switch charge injection and clock feedthrough. The network's switches are ideal, so its R_in (rin_mohm, printed but not judged) misses the switch charge that moves the null on transistors: 23.2 MOhm at tt against 35.9 MOhm on transistors.
+* Switch charge injection and clock feedthrough. The network's switches are ideal, so its R_in (rin_mohm, printed but not judged) misses the switch charge that moves the null on transistors: with code 1 it gives 26.3, 36.3 and 20.4 MOhm at tt, ss_cold and ff_hot against 38.1, 139.5 and 30.0 MOhm on transistors.
 * Nonlinear capacitance of the MIM units and the junctions, and the IRB line's gain against amplitude. The model's THD counts CTA1's polynomial alone, -78 to -80 dBc at the three corners, while the transistors read about -65 dBc at 1 kHz (row thd_transistors). The transistor row is the binding check on linearity.
 * ngspice's gmin of 1e-15 S across every junction in the leakage point, which adds about half of the kit's own leakage at tt and sets the floor at ss_cold.
 

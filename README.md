@@ -13,39 +13,39 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit ce68f9a ("Take the model's supply current as a time average over whole frames, not a mean of the time points", 2026-12-21), with the committed trim code 0 where a row uses it. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbench and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit 8edc822 ("Sample for seven cycles with the bottom plates on VCM in the half cycle before ...", 2026-12-21), with the committed trim code 1 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbench and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.72 | 30.71 | 30.66 | extracted array |
-| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.74 | 30.80 | 30.69 | extracted array |
-| rin: input resistance, committed code (MOhm) | at least 20 | 35.9 | 122.6 | 24.2 | extracted array |
-| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 34.9 to 39.6 | | | extracted array |
-| rin_stretch (MOhm, stretch) | at least 100 | 35.9 (missed) | | | extracted array |
-| wake: EN to output within 1% (us) | at most 100 | 70.3 | 80.3 | 60.3 | extracted array |
-| wake_margin: the same with 20% margin (us) | at most 80 | 70.3 | 80.3 (missed) | 60.3 | extracted array |
-| wake_ready: output error at READY (%) | at most 1 | 0.28 | 0.78 | 0.36 | extracted array |
-| valid_ripple: output over the valid window (%) | at most 0.25 | 0.12 | 0.16 | 0.13 | extracted array |
-| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -65.4 | -66.6 | -65.2 | extracted array |
-| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.37 | | | extracted array |
+| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.65 | 30.71 | 30.61 | extracted array |
+| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.71 | 30.77 | 30.67 | extracted array |
+| rin: input resistance, committed code (MOhm) | at least 20 | 38.1 | 139.5 | 30.0 | extracted array |
+| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 37.5 to 42.5 | | | extracted array |
+| rin_stretch (MOhm, stretch) | at least 100 | 38.1 (missed) | | | extracted array |
+| wake: EN to output within 1% (us) | at most 100 | 65.3 | 70.3 | 60.3 | extracted array |
+| wake_margin: the same with 20% margin (us) | at most 80 | 65.3 | 70.3 | 60.3 | extracted array |
+| wake_ready: output error at READY (%) | at most 1 | 0.23 | 0.41 | 0.25 | extracted array |
+| valid_ripple: output over the valid window (%) | at most 0.25 | 0.11 | 0.16 | 0.12 | extracted array |
+| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -65.0 | -64.5 | -66.3 | extracted array |
+| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.25 | | | extracted array |
 | pdown: power-down analog current (nA) | at most 100 | | | 0.16 | extracted array |
+| dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.6 (missed) | model |
+| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.2 | -78.1 | -80.3 | model |
+| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.5 (missed) | 8.5 (missed) | 91.3 (missed) | model |
+| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.011 | 0.005 | 0.020 | model and extracted array |
 | cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 | schematic |
 | cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.2 | 85.5 | schematic |
 | bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 | schematic |
 | downconv_settle: precharge lines within 1% (frames) | at most 2 | 0.94 | 0.94 | 0.94 | extracted array |
 | drivers_leak: drivers with every phase low (nA) | at most 40 | 0.051 | 0.043 | 0.093 | schematic |
 | rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
-| array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.99 | 16.74 | 16.98 | extracted |
-| dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.6 (missed) | model |
-| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.1 | -78.0 | -80.3 | model |
-| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.6 (missed) | 8.5 (missed) | 92.7 (missed) | model |
-| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.04 | 0.02 | 0.06 | model and extracted array |
+| array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.81 | 16.76 | 16.79 | extracted |
 | seq_bench: sequencer testbench failures | at most 0 | 0 | | | RTL, Icarus |
 | seq_reset: unknown outputs after power-up reset | at most 0 | 0 | | | RTL, Icarus |
-| seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.20 | | | routed sequencer |
+| seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.21 | | | routed sequencer |
 | seq_route: violations after detailed routing | at most 0 | 0 | | | routed sequencer |
 
-Both configurations ran whole. signoff/alcove.toml ended SIGNOFF OPEN with two rows open, dr (at ff_hot) and wake_margin (at ss_cold), both in signoff/pending with their attempts, and its three planted faults caught (pdown, seq_bench and thd). signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The dynamic range at ff_hot is set by the shot noise of the 0.32 pA leakage on each of CTA1's floating gates (the datasheet's noise budget). The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21): every row holds at every crossing, and R_in is lowest, 31.1 MOhm, with ss devices and passives low.
+Both configurations ran whole. signoff/alcove.toml had every row met but dr at ff_hot, and its three planted faults caught (pdown, seq_bench and thd). It ended SIGNOFF FAIL rather than OPEN in that run because signoff/pending still listed wake_margin, which that commit met, and signoff fails a pending row under which nothing fails; the next commit removed the row and changed only documents. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The dynamic range at ff_hot is set by the shot noise of the 0.32 pA leakage on each of CTA1's floating gates (the datasheet's noise budget). The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21, on the seven-cycle sampling). Every row holds at every crossing but downconv_settle with ff devices and passives high, where the lines at code 15 alternate by up to 1.9 mV between the two refreshes of a frame, past the 1% tolerance of 1.75 mV, and read 2.44 frames against 2 (listed in signoff/pending). R_in is lowest, 31.0 MOhm, with ss devices and passives low, and 29.8 MOhm in the ff_hot mismatch samples, and the wake-up takes at most 70.3 us.
 
 The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extracted layout the six bottom plates of the P path total 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
 
@@ -96,16 +96,17 @@ The datasheet is doc/datasheet.rst. Block notes, the model's among them, are in 
 
 ## Trim
 
-The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 25 nS, because from tt the null moves about 21 nS toward over-compensation at ss_cold. The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt) finds the sign change between codes 5 and 6, inside the bank, and commits code 0, which is also the untrimmed code. With code 1 (51.4 MOhm at tt) R_in was -619 MOhm at ss_cold.
+The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 25 nS, because from tt the null moves toward over-compensation at ss_cold (by about 19 nS at code 1 with seven-cycle sampling). The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, on the seven-cycle sampling) finds the sign change between codes 7 and 8, inside the bank, and commits code 1. Code 0 is the untrimmed code of the gain rows.
 
 | Code | R_in at tt (MOhm, extracted array) |
 |---|---|
-| 0 (untrimmed, committed) | 35.9 |
-| 1 | 51.4 |
-| 3 | 119 |
-| 5 | 17510 |
-| 6 | -292 |
-| 15 | -35.5 |
+| 0 (untrimmed) | 29.2 |
+| 1 (committed) | 38.1 |
+| 3 | 63.7 |
+| 5 | 128 |
+| 7 | 1392 |
+| 8 | -1098 |
+| 15 | -53.2 |
 
 ## Sequencer flow
 
@@ -115,27 +116,27 @@ Slack of the seq_flow bench in the CI run above:
 
 | Corner | Liberty view | Extraction | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|---|---|
-| slow | ss, 1.60 V, -40 C | max | 45.80 | 0.894 |
-| fast | ff, 1.95 V, -40 C | min | 47.88 | 0.201 |
+| slow | ss, 1.60 V, -40 C | max | 45.57 | 0.912 |
+| fast | ff, 1.95 V, -40 C | min | 47.80 | 0.213 |
 
-The two views are the slowest and the fastest of the kit's views around the specification's 1.62 to 1.98 V and -40 to 85 C. On the same routed design the 100 C views gave more slack (46.22 ns setup with ss at 1.60 V, 0.215 ns hold with ff at 1.95 V). No ff view goes above 1.95 V, so the last 30 mV are left to the early derate. The setup slack is taken against the 50 ns that the SDC gives each phase output to settle after its clock edge, because neither the switch drivers nor the MCU sample the outputs on CLK. EN is asynchronous, so its removal check is dropped and its reset must reach every register within the same 50 ns. Hold is the binding check, on the cycle counter's lowest bit at the fast corner.
+The two views are the slowest and the fastest of the kit's views around the specification's 1.62 to 1.98 V and -40 to 85 C. On the routed design of the first flow run, with six-cycle sampling, the 100 C views gave more slack (46.22 ns setup with ss at 1.60 V, 0.215 ns hold with ff at 1.95 V). No ff view goes above 1.95 V, so the last 30 mV are left to the early derate. The setup slack is taken against the 50 ns that the SDC gives each phase output to settle after its clock edge, because neither the switch drivers nor the MCU sample the outputs on CLK. EN is asynchronous, so its removal check is dropped and its reset must reach every register within the same 50 ns. Hold is the binding check, on the cycle counter's lowest bit at the fast corner.
 
 ## Simulation cost
 
-The clean-clone `.ci/run` above took 1394 s on 8 cores (23 minutes, 128 CPU minutes), of which the two signoff runs took most. Wall time of each run in it, one ngspice thread a run, from its run folder's file times at tt:
+The clean-clone `.ci/run` above took 1475 s on 8 cores (24.6 minutes, 129 CPU minutes), of which the two signoff runs took most; the same script took 1394 s and 1429 s on the two commits before the seven-cycle sampling. Wall time of each run in it, one ngspice thread a run, from its run folder's file times at tt:
 
 | Bench | Simulated time | Run (s) |
 |---|---|---|
-| chain, thd | 1.11 ms | 414, 339 |
-| rin | 0.39 ms | 301 |
-| wake | 0.56 ms, two cases | 179 |
-| downconv | 31 us, four cases, each with a whole array | 597 to 622 |
-| model | 0.21 ms of the woken macro, CTA1 for 190 us, the capacitance runs | 95 to 102 |
-| seq_flow | the stock OpenROAD flow and two timing runs | 71 |
+| chain, thd | 1.11 ms | 368, 370 |
+| rin | 0.39 ms | 247 |
+| wake | 0.56 ms, two cases | 174 |
+| downconv | 31 us, four cases, each with a whole array | 692 to 704 |
+| model | 0.21 ms of the woken macro, CTA1 for 190 us, the capacitance runs | 96 to 103 |
+| seq_flow | the stock OpenROAD flow and two timing runs | 74 |
 | pdown, cta1_loop, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 0 to 25 |
 
 The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
 
 ## Open items
 
-signoff/pending lists every row that is not met. Two are rows of the specification's table or the project's own: the dynamic range at ff_hot, which the gate leakage of CTA1 limits to 51.6 dB (three attempts in doc/failures.rst, best 58.1 dB), and the 20% wake margin at ss_cold (80.3 us against 80 us). The others are targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at every corner and the 100 MOhm stretch are missed), and a CTA1 testbench case whose cause is not found. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
+signoff/pending lists every row that is not met. One is a row of the specification's table: the dynamic range at ff_hot, which the gate leakage of CTA1 limits to 51.6 dB (three attempts in doc/failures.rst, best 58.1 dB). The others are targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at tt and ff_hot and the 100 MOhm stretch are missed), and a CTA1 testbench case whose cause is not found. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
