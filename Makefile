@@ -62,7 +62,7 @@ crossings: cosim
 # The kit's stock OpenROAD flow on two threads, then the slack at slow and
 # fast. It works in build/seq_flow.
 flow:
-	$(PYTHON) -m alcove.seq_flow
+	$(PYTHON) tools/seq_flow.py
 
 pending:
 	@cat signoff/pending

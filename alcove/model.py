@@ -78,11 +78,6 @@ def rin_exact_precharge(n, c_bp, f_s, plates_to_vcm=False):
     return 1 / (2 * f_s * charge_per_volt)
 
 
-def precharge_capacitance(i, c_bp, dtlna_gain_value, beta):
-    """C_PC,i that presets bottom plate i exactly, fully differential: i C_BP / (A_DTLNA beta / 2 - i)."""
-    return i * c_bp / (dtlna_gain_value * beta / 2 - i)
-
-
 # CHARGE NETWORK
 
 class ChargeNetwork:
@@ -443,14 +438,6 @@ def folded_power(freq, psd, f_read, f_low, f_high, f_top):
     """Power above the Nyquist band of a reading rate f_read that folds into f_low..f_high."""
     nyquist = f_read / 2
     return band_power(freq, psd, nyquist, f_top) * (f_high - f_low) / nyquist
-
-
-def random_walk_power(current, transfer_at_1hz, f_low, f_high):
-    """Band power of shot noise 2 q I into a floating node, transfer falling as 1/f.
-
-    transfer_at_1hz is |V/I| of that node to the referred output at 1 Hz.
-    """
-    return 2 * Q_ELECTRON * abs(current) * transfer_at_1hz ** 2 * (1 / f_low - 1 / f_high)
 
 
 def dynamic_range_db(full_scale_vpp, noise_rms):

@@ -176,22 +176,13 @@ def cta1_sweep(folder):
 
 def read_spectrum(path):
     """Frequency and values of a one-vector wrdata file of an .ac or .noise plot."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number") from None
-        if len(values) not in (2, 3):
-            raise BenchError(f"{path}:{number}: {len(values)} columns")
-        rows.append((values[0], values[-1]))
-    if len(rows) < 10:
-        raise BenchError(f"{path}: {len(rows)} rows")
-    table = np.array(rows)
-    return table[:, 0], table[:, 1]
+    try:
+        table = read_wrdata(path, ["value"])
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    if len(table["time"]) < 10:
+        raise BenchError(f"{path}: {len(table['time'])} rows")
+    return table["time"], table["value"]
 
 
 # SHORT TRANSISTOR RUN

@@ -74,7 +74,7 @@ Model
 - **The model's CTA1 run stopped at its first time step at ss_cold and ff_hot.** The first deck loaded CTA1 with the downconverter's switches open, so the downconverter's plates had only 1 POhm paths and its junctions, and the transient gave up after 1e-10 s (timestep too small at a series switch's drain). With the downconverter in its series phase, the state it is in during the holds, the run goes through at every corner.
 - **With gmin at 1e-18 for the leakage operating point, the bias settled in its zero-current state at ss_cold.** CTA1's noise came out 16 times low and its input capacitance half. The operating point is now taken with gmin at 1e-15, which still adds about half of the kit's own gate leakage at tt, and the bench fails when the operating point draws more than 10% off the supply current after reset.
 - **CTA1 carried two instances named XSPA and two named XSPB.** The output-lift PMOS and the gate-reset NMOS of each side shared a name. ngspice kept both devices, because their model names differ, so no figure moved, but an extraction or LVS of the block would not have matched them. The lift switches are now XSLA and XSLB.
-- **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.6 uVrms at the input, against 4.5 uVrms for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1:
+- **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.5 uVrms at the input (CI run on 8edc822), against 4.5 uVrms for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1, made with six-cycle sampling (the dynamic range as built was 51.6 dB with either sampling):
 
   * the four gate-reset switches at the smallest size (W = 0.42 um, L = 0.15 um), for less junction: 52.1 dB;
   * Cin and Cf doubled (ten input units and two feedback units on every gate), which halves the input-referred charge noise: 57.6 dB, with the stack moving CTA1's plates 40% a hold instead of 57%;

@@ -204,11 +204,6 @@ def test_dynamic_range_of_a_known_noise():
     assert model.dynamic_range_db(40e-3, 40e-3 / (2 * math.sqrt(2)) / 10 ** 3.5) == pytest.approx(70.0)
 
 
-def test_random_walk_power_falls_as_one_over_f():
-    power = model.random_walk_power(1e-12, 1e12, 1, 1e3)
-    assert power == pytest.approx(2 * model.Q_ELECTRON * 1e-12 * 1e24 * 0.999)
-
-
 # SIMULATION OUTPUTS
 
 def test_missing_or_garbled_outputs_fail():

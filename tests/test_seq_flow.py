@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from alcove.seq_flow import FlowError, read_slacks, route_violations, worst_slack
+from tools.seq_flow import FlowError, read_slacks, route_violations, worst_slack
 
 CASES = Path(__file__).parent / "cases"
 

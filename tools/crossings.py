@@ -43,9 +43,14 @@ def jobs():
     return found
 
 
+def run_folder(job, out_root):
+    config, bench, corner, samples = job
+    return out_root / f"{bench}.{corner}.{samples}"
+
+
 def run(job, out_root):
     config, bench, corner, samples = job
-    out = out_root / f"{bench}.{corner}.{samples}"
+    out = run_folder(job, out_root)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out),
                "--samples", str(samples)]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -90,7 +95,7 @@ def main(argv):
     out_root = Path(args.out)
     selected = [job for job in jobs() if not args.bench or job[1] in args.bench]
     if args.table_only:
-        results = [(job, out_root / f"{job[1]}.{job[2]}.{job[3]}", None) for job in selected]
+        results = [(job, run_folder(job, out_root), None) for job in selected]
     else:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(lambda job: run(job, out_root), selected))

@@ -56,7 +56,8 @@ def run_bench(name, design, testbench, work):
         raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
 
     image = work / f"{name}.vvp"
-    command = [iverilog, "-g2012", "-Wall", "-s", name, "-o", str(image), str(design), str(testbench)]
+    command = [iverilog, "-g2012", "-Wall", "-I", str(testbench.parent), "-s", name, "-o", str(image),
+               str(design), str(testbench)]
     compiled = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     sys.stderr.write(compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():

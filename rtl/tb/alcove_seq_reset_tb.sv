@@ -5,24 +5,13 @@
 module alcove_seq_reset_tb;
 
   localparam realtime PERIOD = 625ns;  // 1.6 MHz
-  localparam int OUTPUTS = 14;
   localparam int RESET_CYCLES = 4;     // EN low with CLK running
   localparam int RUN_CYCLES = 48;      // three frames after the wake-up starts
-
-  string names [OUTPUTS] = '{"sa", "pa", "ha", "sb", "pb", "hb", "ds", "dp", "rst", "en_a",
-                             "ready", "dr", "va", "vb"};
 
   // DEVICE UNDER TEST
   // EN is low from time 0 by its initial value, so the sequencer sees no
   // falling edge of EN and its flops are cleared by CLK alone, as at power-up.
-  logic clk = 1'b0;
-  logic en = 1'b0;
-  logic sa, pa, ha, sb, pb, hb, ds, dp, dr, rst, en_a, ready, va, vb;
-  logic [OUTPUTS-1:0] outputs;
-
-  alcove_seq dut (.*);
-
-  assign outputs = {vb, va, dr, ready, en_a, rst, dp, ds, hb, pb, sb, ha, pa, sa};
+  `include "alcove_seq_outputs.svh"
 
   always #(PERIOD / 2) clk = ~clk;
 

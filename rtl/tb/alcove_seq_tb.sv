@@ -7,16 +7,15 @@ module alcove_seq_tb;
   localparam realtime PERIOD = 625ns;  // 1.6 MHz
   localparam real SETTLING_US = 70.3;  // slowest EN to output within 1%: wake bench, ss_cold, extracted array
 
+  // DEVICE UNDER TEST
+  `include "alcove_seq_outputs.svh"
+
   // OUTPUTS
   // Index order of the co-simulation wrapper's output vector
-  localparam int OUTPUTS = 14;
   localparam int SA = 0, PA = 1, HA = 2, SB = 3, PB = 4, HB = 5, DS = 6, DP = 7;
   localparam int RST = 8, EN_A = 9, READY = 10, DR = 11, VA = 12, VB = 13;
   localparam logic [OUTPUTS-1:0] FALLING = (1 << SA) | (1 << SB);  // loaded at the falling edge
   localparam logic [OUTPUTS-1:0] PLATES = (1 << VA) | (1 << VB);    // set at the falling edge, cleared at the rising
-
-  string names [OUTPUTS] = '{"sa", "pa", "ha", "sb", "pb", "hb", "ds", "dp", "rst", "en_a",
-                             "ready", "dr", "va", "vb"};
 
   // FRAME TABLE
   // Bit n is set where the phase is high in cycle n of the frame. The cycle
@@ -87,16 +86,6 @@ module alcove_seq_tb;
     add_pair(19, RST, HA, "CTA1 inputs XP, XN");
     add_pair(20, RST, HB, "CTA1 inputs XP, XN");
   end
-
-  // DEVICE UNDER TEST
-  logic clk = 1'b0;
-  logic en = 1'b0;
-  logic sa, pa, ha, sb, pb, hb, ds, dp, dr, rst, en_a, ready, va, vb;
-  logic [OUTPUTS-1:0] outputs;
-
-  alcove_seq dut (.*);
-
-  assign outputs = {vb, va, dr, ready, en_a, rst, dp, ds, hb, pb, sb, ha, pa, sa};
 
   // REFERENCE STATE
   // edge_number is k of the last rising edge Ek, plate_edge is k of the

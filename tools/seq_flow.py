@@ -1,4 +1,4 @@
-"""Run from the project root as `python3 -m alcove.seq_flow`.
+"""Run from the project root as `python3 tools/seq_flow.py`.
 
 The flow works in $SIGNOFF_DIR when signoff runs it, and in build/seq_flow
 otherwise.

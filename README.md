@@ -110,7 +110,7 @@ The code is chosen at typical by `make trim` on the extracted array as the last 
 
 ## Sequencer flow
 
-`make flow` (`python3 -m alcove.seq_flow`) takes rtl/alcove_seq.sv through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the configuration and SDC in flow/alcove_seq. Yosys, floorplan, placement, clock tree, global and detailed routing run on two threads, and the routed block has 27 flip-flops in a 60 um square core. The script then times it in OpenROAD, one session a corner, each with one Liberty view loaded, parasitics from OpenRCX and the SDC's 5% derate (0.95 early, 1.05 late). It prints the smallest setup or hold slack and the detailed router's violation count, which is read from the flow's route metrics and must agree with the entries of its DRC report. A missing tool, report or figure ends the script with an error and no figure.
+`make flow` (`python3 tools/seq_flow.py`) takes rtl/alcove_seq.sv through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with the configuration and SDC in flow/alcove_seq. Yosys, floorplan, placement, clock tree, global and detailed routing run on two threads, and the routed block has 27 flip-flops in a 60 um square core. The script then times it in OpenROAD, one session a corner, each with one Liberty view loaded, parasitics from OpenRCX and the SDC's 5% derate (0.95 early, 1.05 late). It prints the smallest setup or hold slack and the detailed router's violation count, which is read from the flow's route metrics and must agree with the entries of its DRC report. A missing tool, report or figure ends the script with an error and no figure.
 
 Slack of the seq_flow bench in the CI run above:
 
