@@ -2,6 +2,7 @@ CTA1 loop stability, operating point, gain and settling with bias, power-down sw
 
 * SUPPLY AND CONTROLS
 * RST as the sequencer gives it: high from EN through the 20 us bias wait and four more cycles.
+* The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does.
 VDDA vdda 0 {vdd}
 VENB enbs 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 RENB enbs enb 1k
@@ -9,7 +10,7 @@ VRST rsts 0 dc 0 pwl(0 0 1.01u 0 1.02u {vdd} 23.52u {vdd} 23.53u 0)
 RRST rsts rst 1k
 VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} 1.01u {vdd} 1.02u 0 23.52u 0 23.53u {vdd})
 RRSTB rstbs rstb 1k
-VHOLD holds 0 dc {vdd} pwl(0 0 22u 0 22.01u {vdd})
+VHOLD holds 0 dc {vdd} pwl(0 0 27.28u 0 27.29u {vdd})
 RHOLD holds hold 1k
 VVCM vcms 0 0.45
 RVCM vcms vcm 100
@@ -38,7 +39,10 @@ CBN1 sn1 0 19f ; estimated wire load, bottom plates
 CBN2 sn2 0 19f ; estimated wire load, bottom plates
 
 * DC paths for the .ac operating point only: the stack nodes and the input plates have none
-* of their own. They tie to VCM, so the stack starts uncharged, and carry no current after.
+* of their own, and these carry no current in the transient. They cannot set the transient's
+* start, because on DTP and DTN the hold switch's junction outweighs 1 POhm and would start the
+* stack top near 0 V, with 0.44 V across its top capacitor that the hold then dumps onto the
+* input plates. The .ic starts the stack uncharged, as a stage leaves it after sampling.
 RDP1 sp1 vcm 1e15
 RDP2 sp2 vcm 1e15
 RDN1 sn1 vcm 1e15
@@ -47,6 +51,7 @@ RDTP dtp vcm 1e15
 RDTN dtn vcm 1e15
 RDIP inp vcm 1e15
 RDIN inn vcm 1e15
+.ic v(sp1)=0.45 v(sp2)=0.45 v(dtp)=0.45 v(sn1)=0.45 v(sn2)=0.45 v(dtn)=0.45
 
 * OUTPUT LOADS
 * ADC sampling cap, downconverter series string (eight 125 fF) and its switch parasitics

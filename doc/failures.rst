@@ -29,7 +29,9 @@ Bias and CTA1
 - **Tail node at the edge of saturation.** The NMOS input was too wide. It is now W = 8 um, L = 2 um, and the gate switches were halved to cut their charge injection.
 - **Reset common-mode loop rang at tt and did not settle at ss_cold within a 2.5 us reset.** More sense capacitance and a two-phase reset of the tail gate fixed tt and ff_hot. In the macro the sequencer holds RST through the whole 20 us bias wait as well as the 4 reset cycles, so the block is never asked to settle in 2.5 us.
 
-- **cta1_loop read a phase margin of 0 at every corner after its reset was lengthened to the sequencer's 22.5 us.** The .ac operating point had no DC path on the DTLNA stack nodes and the input plates. 1e15 Ohm resistors to VCM now give one. With the hold switch closed 0.5 us after the reset release, the outputs then went to the rail at tt and ss_cold; closed during reset, as in the first cut, the loop settles at every corner. The cause is not found and the case is listed in signoff/pending.
+- **cta1_loop read a phase margin of 0 at every corner after its reset was lengthened to the sequencer's 22.5 us.** The .ac operating point had no DC path on the DTLNA stack nodes and the input plates. 1e15 Ohm resistors to VCM now give one. With the hold switch closed 0.5 us after the reset release, the outputs then went to the rail at tt and ss_cold; closed during reset, as in the first cut, the loop settled at every corner.
+
+- **The rail with the hold closed after the reset release came from the testbench's stack, not from CTA1.** A 1 POhm resistor cannot set the stack top in the operating point against the hold switch's drain junction, so DTP and DTN started at 0 to 30 mV while the inner stack nodes sat at VCM, and the top capacitor carried about 0.44 V. A hold closing during reset let the plate reset recharge it; a hold closing after the release shared it with the floating input plates, which fell by 316 mV at tt, and the common-mode loop ran out of range with the tail device in triode (development runs of cta1_loop with the hold at 23.6, 24.03, 25 and 27.28 us, and with the stack top defined in three different ways). The testbench now starts the stack at VCM with .ic and closes the hold 3.75 us after the release, as the first hold of a wake-up does. In the whole macro every stage samples the pins through the reset, so no stack starts undefined, and the first hold moved the plates by 2 to 20 mV (development run of the woken macro at tt and ss_cold).
 
 - **Series reset switches doubled the gate leakage at ff_hot.** Each CTA1 gate was reset through two switches in series to keep their Vds small. After reset the inner node has only junctions, which pull it to about 80 mV, so the outer switch conducted 0.28 pA besides its own 0.32 pA junction, and a gate leaked 0.59 pA (cta1_leak, gmin 1e-15). Each gate now has one switch, and the inner node of the tail gate's late-phase switch is held on VTL outside reset. The leakage of a gate is now its one junction, 0.32 pA at ff_hot.
 

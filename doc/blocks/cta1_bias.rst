@@ -99,7 +99,7 @@ Two PMOS headers (L = 0.5 um) feed VDDB and VDDC, with their gates on EN_A_B. In
 Results
 -------
 
-The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run of 2026-12-20 (schematic). The bench wakes the blocks at 1 us and holds RST from EN for 22.5 us, as the sequencer does; the DTLNA hold closes at 22 us, still inside reset, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
+The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run of 2026-12-20 (schematic). The bench wakes the blocks at 1 us and holds RST from EN for 22.5 us, as the sequencer does. The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does, with the stack started at VCM, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
 
 .. list-table:: cta1_loop
    :header-rows: 1
@@ -276,7 +276,6 @@ Open issues
 
 - At ff_hot the PMOS gates drift about 58 mV in 0.1 s with the node open, which changes the input devices' current severalfold within a short reading, and their leakage's shot noise is about 29 uV at the macro's input there (see the leakage section). No scheme is chosen yet.
 - A reset of 2.5 us alone did not settle at ss_cold: the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from EN through the bias wait (22.5 us), which settles at every corner.
-- With the DTLNA hold closed 0.5 us after the reset release instead of during reset, the cta1_loop outputs went to the rail at tt and ss_cold. The cause is not found; the whole-macro benches, whose first hold comes 3.75 us after the release, wake normally.
 - The reset common-mode loop rings at tt during reset, though it has settled by release.
 - The bias draws 0.51 uA at tt, slightly above its 0.5 uA budget.
 - The gate levels come from replicas, so device mismatch appears as a differential output offset after reset. No mismatch run has been made yet.
