@@ -254,6 +254,12 @@ Cinwn5 xn5 0 6f
 
 .save v(pcp1) v(pcn1) v(outp1) v(outn1) v(pcp2) v(pcn2) v(outp2) v(outn2) v(pcp3) v(pcn3) v(outp3) v(outn3) v(pcp4) v(pcn4) v(outp4) v(outn4) v(pcp5) v(pcn5) v(outp5) v(outn5) v(vddd)
 
+* SOLVER ACCURACY
+* At ngspice's default reltol of 1e-3 the series gates' turn-off left 1.4 to 2.4 mV on the
+* floating string, varying with where the time steps fell on the DS edge, so the line
+* scattered by up to 1.35 mV from one refresh to the next.
+.options reltol=1e-4
+
 .control
 set err_max = 0
 set err_1v0 = 0

@@ -91,7 +91,7 @@ We count the rising edges of CLK from E0, the first one at which EN is high. The
 
 * **Power-up.** EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops have no power-on reset. After a supply dip below 1.62 V with EN high, EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again.
 * **Wake-up.** EN high starts the bias and holds CTA1 in reset until E21, with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 70.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
-* **Reading.** A reading may last as long as the application needs, but see the limits below on CTA1's floating gates at 85 C.
+* **Reading.** CTA1's gates float after the wake-up reset, so a reading is limited in length. At typical the gain held for 3 s while the output common mode rose about 13 mV/s, but with fast devices at 85 C the operating point holds for about 0.1 s (see the limits below). A new wake-up (EN low for at least two CLK cycles, then high) resets CTA1.
 * **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 1 is the one chosen at typical on the extracted array (R_in against code in the figure below), and code 0 is untrimmed. The code must not change while EN is high.
 * **Power-down.** EN low opens every DTLNA switch, turns off the bias and CTA1, and pulls the outputs to VSSA. The stages keep the last reading's charge, which the next wake-up clears.
 
@@ -333,7 +333,7 @@ Wake-up at tt on transistors with the extracted array (the wake bench in the sam
 Limits not met
 --------------
 
-* **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves an NMOS gate about 1 V in 1 s, so at 85 C a reading of a second or more is not supported. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
+* **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot the output common mode moved 50 mV in 13 ms and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C a reading longer than about 0.1 s is not supported. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
 * **Input resistance targets.** R_in holds 20 MOhm at every corner, crossing and mismatch sample (doc/crossings.rst), but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 38.1 MOhm at tt and 30.0 MOhm at ff_hot.
 * **Precharge line settling at one crossing.** With ff devices and passives high (1.8 V, 27 C) the downconverter's lines at code 15 settle within 1% in 2.44 frames against 2, because they alternate by up to 1.9 mV between the two refreshes of a frame. The three corners and the other crossings take 0.94 frames.
 * **NEF stretch.** 9.5 at tt against 4.

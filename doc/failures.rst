@@ -49,7 +49,7 @@ Switch drivers and downconverter
 - **The lines settled in 2.94 frames once the testbench carried the array's real load.** The first downconv testbench hung 100 fF on each line. With the array's precharge group (287 fF at code 0, 377 fF at code 15) and its PA and PB phases taking charge off the same capacitors, each parallel phase left about 40% of the error, so the lines took 2.44 frames at code 0 and 2.94 at code 15 at tt, over the row's 2. The units are now 500 fF and C_PC3 is 40 fF, so the line load is a small fraction of the downconverter's 2 pF a line.
 
 - **Larger transmission gates raised the line error.** W/L of 3/0.3 and 6/0.3 doubled the line error at tt and ff_hot through their junctions and channel charge. The gates went back to the smallest size that settles at ss_cold.
-- **downconv missed its 2 frames at one crossing after the change to seven-cycle sampling.** With ff devices and passives high the lines at code 15 alternate by up to 1.9 mV between the refresh after hold B and the one after hold A, just past the 1% tolerance of 1.75 mV, so the testbench reads 2.44 frames (0.94 before the change). The three corners and the other crossings read 0.94 frames. It is not mended and is listed in signoff/pending.
+- **downconv missed its 2 frames at one crossing after the change to seven-cycle sampling.** With ff devices and passives high the lines at code 15 differed by up to 1.9 mV between refreshes, past the 1% tolerance of 1.75 mV, and the testbench read 2.44 frames. Two terms made it. Stage B's plates load the precharge lines more than stage A's in the drawn array (134.5 fF against 113.6 fF on the P path in the extracted netlist), so each precharge of B takes about 1.9 fC more differential charge and the line after hold A sits 0.6 mV higher, at every corner. The rest was the simulator's: at ngspice's default reltol of 1e-3 the series gates' turn-off left 1.4 to 2.4 mV on the downconverter's floating string, and the amount changed with where the time steps fell on the DS edge, by up to 1.35 mV between refreshes. With reltol at 1e-4 the string repeated within 0.01 mV (development runs at ff_passives_high of two cases at code 15), so the downconv testbench now runs at 1e-4, and it read 0.94 frames at tt, ss_cold, ff_hot and this crossing (development runs). The whole-macro benches still run the downconverter at 1e-3, so their lines carry the same scatter from one refresh to the next; their figures were not checked against 1e-4.
 
 Testbenches and simulation
 --------------------------

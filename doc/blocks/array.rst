@@ -165,7 +165,51 @@ The figures above are from the schematic with estimated wire loads. The drawn ar
      - 30.0
      - 33.3
 
-The null moves 26 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target is met at ss_cold alone and the stretch is missed. The crossings are in doc/crossings.rst.
+The null moves 26 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target is met at ss_cold alone and the stretch is missed. The crossings are in the crossing and mismatch runs.
+
+We split the corners again on the extracted array with code 1 and changed one term at a time from tt (development runs of rin with signoff sim, extracted array, other blocks schematic).
+
+.. list-table:: Conductance change at code 1 against tt (extracted array)
+   :header-rows: 1
+
+   * - Term
+     - Run
+     - R_in (MOhm)
+     - Change (nS)
+   * - none
+     - tt, 1.8 V, 27 C
+     - 38.1
+     - 0
+   * - process
+     - ss / ff
+     - 43.6 / 40.4
+     - -3.4 / -1.5
+   * - temperature
+     - -40 C / 85 C
+     - 39.1 / 39.0
+     - -0.7 / -0.6
+   * - both supplies
+     - 1.62 V / 1.98 V
+     - 72.9 / 40.5
+     - -12.6 / -1.6
+   * - VDDA alone, VDDD at 1.8 V
+     - 1.62 V
+     - 76.3
+     - -13.2
+   * - VDDD alone, VDDA at 1.8 V
+     - 1.62 V
+     - 35.7
+     - +1.8
+   * - passives (res and cap together)
+     - high / low
+     - 69.1 / 26.3
+     - -11.8 / +11.7
+   * - whole corner
+     - ss_cold / ff_hot
+     - 139.5 / 30.0
+     - -19.1 / +7.0
+
+Two terms set the spread: the MIM corner, about 12 nS each way, and VDDA at 1.62 V, 13 nS toward over-compensation. With VDDA at 1.62 V and the switch drivers alone on a separate 1.8 V supply R_in was 37.8 MOhm, as at tt, while the downconverter or CTA1 and its bias alone on 1.8 V left it at 77.0 and 78.1 MOhm. The supply term is therefore the level at which the drivers switch the array, not the precharge line, whose gain the downconv testbench put within 0.7% of its tt value at 1.62 V.
 
 .. list-table:: alcove_array ports
    :header-rows: 1

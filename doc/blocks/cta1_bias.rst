@@ -204,6 +204,66 @@ A negative leakage discharges the node. At tt and ss_cold the figures sit at the
 
 The first cut reset each gate through two switches in series. Their inner node has only junctions, which pull it to about 80 mV, so the outer switch conducted 0.28 pA of subthreshold current besides its junction, and each gate leaked 0.59 pA at ff_hot (1.8 V in 1 s on an NMOS gate). CMS leaked 1.47 pA through the same effect in its late-phase switch. Each gate now has one switch, whose source sits at the gate level, so its channel is off by about 0.6 V of Vgs. The inner node of the late-phase tail switch is held on VTL outside reset by XSCH.
 
+Long readings
+~~~~~~~~~~~~~
+
+The drift above is each node alone, with the others held. To see how the operating point moves as a whole we ran a copy of cta1_leak without its holding sources for 3 s after reset, with gmin at 1e-15 S and a 10 ms differential step of +-10 mV behind the stacks at 14 instants from 2 ms to 3 s to read the gain (development runs with signoff sim at tt and ff_hot, schematic, no mismatch).
+
+.. list-table:: Whole-block drift after one reset (development runs, schematic)
+   :header-rows: 1
+
+   * - Time (s)
+     - ff_hot: output common mode (V)
+     - ff_hot: input device current (nA)
+     - ff_hot: gain
+     - tt: output common mode (V)
+     - tt: input device current (nA)
+   * - 0
+     - 0.840
+     - 1327
+     - 4.986
+     - 0.853
+     - 1045
+   * - 0.1
+     - 1.293
+     - 1843
+     - 4.990
+     - 0.853 to 0.856 over 0.1 to 0.3 s
+     - 1043 to 1048 over 0.1 to 0.3 s
+   * - 0.2
+     - 1.888
+     - 1851
+     - 1.36
+     - 
+     - 
+   * - 0.3
+     - 1.972
+     - 423
+     - 0.10
+     - 
+     - 
+   * - 1
+     - 1.980
+     - about 0
+     - 0
+     - 0.865
+     - 1067
+   * - 3
+     - 1.980
+     - about 0
+     - 0
+     - 0.891
+     - 1120
+
+At ff_hot the output common mode left 50 mV of its value after 13 ms and the gain fell by 2% between 0.15 and 0.2 s. Both outputs rise, and the sense capacitors carry that onto CMS, which rises instead of falling and raises the tail current. The NMOS gates, the smaller node, fall about twice as fast as the PMOS gates, so the input devices' current grew 39% in 0.1 s, and the tail node fell from 77 mV until the tail device left saturation. The differential output did not move, because the two sides were identical. At tt the output common mode rose 13 mV/s and the gain stayed between 4.987 and 4.998 over the 3 s.
+
+Two cheap DC paths were tried in the same runs, as sketches in a copy of CTA1:
+
+- The reset amplifier kept on at a tenth of its current and tied to CMS through a subthreshold device held the output common mode, but the gates then drifted at their full rate, and the gain was lost at the same time. Its sense pair also saw the differential swing, which moved the output common mode by 290 mV at ff_hot on the cta1_loop step.
+- That path with a zero-biased junction from each PMOS gate to VGP held the PMOS gates, but the NMOS gates took all the drift, and the gain was lost between 0.2 and 0.25 s at ff_hot.
+
+A scheme must therefore hold the NMOS gates and the tail node as well as the output common mode.
+
 Noise
 ~~~~~
 
