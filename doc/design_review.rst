@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - At tt and +-5 mV with C_BP = 40 fF, a bottom plate preset to its hold voltage returns its charge to the opposite pin when sampling resumes, so exact precharge leaves R_in at 1/(12 C_BP f_s) = 21 MOhm and the null of input current lies near 1.3 times the exact charge.
      - high
      - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code whose input conductance at typical is at least a guard, now 25 nS, the null's movement to ss_cold on the extracted array with margin. Since the second review the bottom plates go to VCM before sampling and C_PC3 is one 120 fF unit (see S7).
-     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 5 and 6, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt); the model's pytest cases (exact precharge of every bottom plate with C_BP = 40 fF gives 20.8 MOhm in the charge network and in closed form, and no parasitics gives no input current)
+     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 7 and 8, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt); the model's pytest cases (exact precharge of every bottom plate with C_BP = 40 fF gives 20.8 MOhm in the charge network and in closed form, and no parasitics gives no input current)
    * - R2
      - +5 mV through 100 kOhm a side at tt: with Cin = 1 pF each hand-over moved CTA1's input 40% of the way and 1% was reached 124 us after EN (151 to 171 us after a reading at -20 mV).
      - high
@@ -45,7 +45,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R7
      - At ss_cold a transmission gate at 1.0 V has both devices 0.2 V below threshold, so the downconverter lags by tens of frames for inputs of 7.5 to 17 mV.
      - medium
-     - The dead band is real but narrow in resistance, not in conduction: a transmission gate of W/L 1/0.15 and 2/0.15 still has about 0.9 MOhm at its worst point (0.85 V, ss_cold), which settles the string within the two cycles of the series phase. A bootstrapped cut worked too but overstressed devices and cost four times the simulation time.
+     - The dead band is real but narrow in resistance, not in conduction: a transmission gate of W/L 1/0.15 and 2/0.15 still has about 0.9 MOhm at its worst point (0.85 V, ss_cold), which settles the string within the two cycles of the series phase. The gates are now half that size, to cut the charge they leave on the string (see S7), and still settle there. A bootstrapped cut worked too but overstressed devices and cost four times the simulation time.
      - downconv at every corner with OUTP and OUTN over 0.45 to 1.15 V, including 1.0 V (err_1v0_pct); goal frames_1pct at most 2
    * - D1
      - CTA1's gates are reset once and then float. At ff_hot a leakage of 0.1 pA on a 0.6 pF gate node moves it 170 mV in 1 s, so a reading of 1 s or longer loses bias, gain and the IRB loop's DC reference, while the longest transistor run is 1.1 ms.
@@ -71,11 +71,11 @@ The whole macro as first-cut transistors was read again for faults between the b
      - At ff_hot a reset switch's drain junction leaks about 0.3 pA, which moves a floating CTA1 gate by hundreds of mV in 1 s, and its shot noise on the gate is in band.
      - high
      - Still open. The first cut's two-switch gate reset doubled the leakage through its collapsed inner node, so each gate now has one switch (0.32 pA at ff_hot, -0.98 V in 1 s on an NMOS gate, against 0.59 pA before). Five schemes were worked through with the measured leakage (CTA1 notes, section on leakage), and none holds bias, dynamic range and R_in together at ff_hot. A sixth, a half-frame reset with an input-plate cancelling capacitor, was reviewed before it was built and fails three rows (cases C1 to C6 below), so it is not built.
-     - cta1_leak with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node), run with signoff sim at tt, ss_cold and ff_hot; it has no row, so signoff run does not run it; signoff/pending row cta1_gate_drift. The model's noise budget carries the leakage's shot noise at every corner (row dr, 51.6 dB at ff_hot, signoff/pending)
+     - cta1_leak with gmin 1e-15 (leakage, capacitance and 1 s drift of every floating node), run with signoff sim at tt, ss_cold and ff_hot; it has no row, so signoff run does not run it; development runs of the whole block over 3 s at tt and ff_hot (CTA1 notes, Long readings: gain lost after about 0.15 s at ff_hot); signoff/pending row cta1_gate_drift. The model's noise budget carries the leakage's shot noise at every corner (row dr, 51.6 dB at ff_hot, signoff/pending)
    * - S2
      - The output steps by about 3% when a hold opens, with the sign of the signal, so gain, THD and wake depended on when they were read.
      - high
-     - Explained, not removed. The step is the charge that the hold switches release onto CTA1's input plates as they open, plus the charge of the other stage's sampling switches, which open on the same edge. Ending each hold a cycle earlier cut the step from 2.8 to 3.1% to 2.0% at tt, but lowered R_in from 10.7 to 9.6 MOhm, so the timing was kept. The output's valid window is the last cycle of each hold (README, Timing), and chain, rin, wake and thd read every figure 50 ns before its end.
+     - Explained, not removed. The step is the charge that the hold switches release onto CTA1's input plates as they open, plus the charge of the other stage's sampling switches, which open on the same edge. Ending each hold a cycle earlier cut the step from 2.8 to 3.1% to 2.0% at tt, but lowered R_in from 10.7 to 9.6 MOhm, so the timing was kept. The rail that cta1_loop showed with a hold closed after the reset release, once taken for the same effect, came from the testbench's undefined stack top (Design failures, Bias and CTA1). The output's valid window is the last cycle of each hold (README, Timing), and chain, rin, wake and thd read every figure 50 ns before its end.
      - row valid_ripple (rin.ripple_pct, at most 0.25%, at every corner and in the mismatch samples); the two development runs of rin at tt named here
    * - S3
      - A supply ramp or a dip with EN high leaves CTA1 unreset and READY high over railed outputs.
@@ -90,18 +90,18 @@ The whole macro as first-cut transistors was read again for faults between the b
    * - S5
      - Wake at ss_cold equalled the limit at 10 us resolution, and nothing checked READY against the output.
      - medium
-     - Wake is read at every valid window (5 us resolution), each case against its own settled value. The wake-up is one frame shorter (the CTA1 reset ends at E21 instead of E37), which the cta1_loop development runs with a 13.75 us reset showed to be enough at tt and ss_cold. That left 80.3 us at ss_cold, set by the 100 kOhm source's settling of each stage, so sampling now lasts seven cycles instead of six (doc/failures.rst), and the wake-up takes 65.3, 70.3 and 60.3 us. READY follows the output.
+     - Wake is read at every valid window (5 us resolution), each case against its own settled value. The wake-up is one frame shorter (the CTA1 reset ends at E21 instead of E37), which the cta1_loop development runs with a 13.75 us reset showed to be enough at tt and ss_cold. That left 80.3 us at ss_cold, set by the 100 kOhm source's settling of each stage, so sampling now lasts seven cycles instead of six (Design failures), and the wake-up takes 65.3, 70.3 and 60.3 us. READY follows the output.
      - rows wake, wake_margin (at most 80 us) and wake_ready (error at the first valid window after READY, at most 1%), at every corner and at the crossings
    * - S6
      - THD at 40 mVpp was 3.5 dB from the limit at tt, read at the end of each hold.
      - medium
      - The compressing element was the IRB loop, whose line gain moved by 2 to 3% with amplitude: at ss_cold THD was -54.8 dBc, -60.2 dBc with a 1.8 V supply and -64.0 dBc with the downconverter's parallel phase held off. The bottom plates on VCM before sampling (less precharge) and 500 fF downconverter units bring it to -65.4, -66.6 and -65.2 dBc at tt, ss_cold and ff_hot.
-     - thd at every corner, row thd_transistors (at most -56 dBc); doc/failures.rst
+     - thd at every corner, row thd_transistors (at most -56 dBc); Design failures, Whole macro
    * - S7
      - The R_in null moves 3 to 5 codes between corners.
      - medium
-     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in was 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot (a spread of 33 nS). Seven-cycle sampling, made for the wake-up (S5), cut the spread to 26 nS: with code 1 R_in is 38.1, 139.5 and 30.0 MOhm, so the 40 MOhm target at tt and ff_hot and the 100 MOhm stretch are still missed (signoff/pending row rin_spread).
-     - rin at every corner and at the crossings (make crossings, doc/crossings.rst), the trim search on the extracted array (doc/trim_search.csv), the split corners in the array notes
+     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in was 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot (a spread of 33 nS). Seven-cycle sampling, made for the wake-up (S5), cut the spread to 26 nS: with code 1 R_in is 38.1, 139.5 and 30.0 MOhm, so the 40 MOhm target at tt and ff_hot and the 100 MOhm stretch are still missed (signoff/pending row rin_spread). A split on the extracted array puts the spread in two terms: the MIM corner, about 12 nS each way, and the level at which the switch drivers run at VDDA = 1.62 V, 13 nS (array notes, On the extracted array).
+     - rin at every corner and at the crossings (make crossings, Crossing and mismatch runs), the trim search on the extracted array (doc/trim_search.csv), the split corners in the array notes, on the schematic and on the extracted array
    * - S8
      - The review table said rin_check runs at every corner, the chain deck gave 1 mV a side for a 0.5 mV amplitude, README did not say that wake was read from frame averages, and CTA1's notes said two series switches keep the leakage low.
      - low

@@ -209,7 +209,75 @@ We split the corners again on the extracted array with code 1 and changed one te
      - 139.5 / 30.0
      - -19.1 / +7.0
 
-Two terms set the spread: the MIM corner, about 12 nS each way, and VDDA at 1.62 V, 13 nS toward over-compensation. With VDDA at 1.62 V and the switch drivers alone on a separate 1.8 V supply R_in was 37.8 MOhm, as at tt, while the downconverter or CTA1 and its bias alone on 1.8 V left it at 77.0 and 78.1 MOhm. The supply term is therefore the level at which the drivers switch the array, not the precharge line, whose gain the downconv testbench put within 0.7% of its tt value at 1.62 V.
+Two terms set the spread: the MIM corner, about 12 nS each way, and VDDA at 1.62 V, 13 nS toward over-compensation. We found the supply term by moving one block at a time, or one driver group, to a separate 1.8 V supply with VDDA at 1.62 V and VDDD at 1.8 V (development runs of rin, extracted array).
+
+.. list-table:: R_in with VDDA at 1.62 V and one part on 1.8 V (code 1)
+   :header-rows: 1
+
+   * - On 1.8 V
+     - R_in (MOhm)
+     - Change against VDDA at 1.62 V (nS)
+   * - nothing
+     - 76.3
+     - 0
+   * - all switch drivers
+     - 37.8
+     - +13.4
+   * - downconverter (its own supply pin)
+     - 77.0
+     - -0.1
+   * - CTA1 and bias (power-down switches' supply)
+     - 78.1
+     - -0.3
+   * - drivers of SA and SB
+     - 72.5
+     - +0.7
+   * - drivers of HA and HB
+     - 74.6
+     - +0.3
+   * - drivers of PA and PB
+     - 77.4
+     - -0.2
+   * - drivers of VA and VB
+     - 344
+     - -10.2
+   * - driver of DS
+     - 35.3
+     - +15.3
+   * - driver of DP
+     - 77.8
+     - -0.3
+   * - driver of DR
+     - 76.3
+     - 0
+
+The supply term is the level of DS, the gate drive of the downconverter's series transmission gates. Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens changes with the signal and with VDDA. The downconv testbench, whose cases hold the outputs 0.4 to 0.7 V apart, moved its line by at most 0.7% of full scale between 1.8 and 1.62 V, so the effect shows mainly at the small output differences of the rin testbench. The size of the series gates sets it.
+
+.. list-table:: R_in at code 1 against the series gates' size (development runs of rin, extracted array)
+   :header-rows: 1
+
+   * - Series gates (NMOS / PMOS W, L = 0.15 um)
+     - tt
+     - VDDA at 1.62 V
+     - ss_cold
+     - ff_hot
+   * - 2 / 4 um
+     - 31.9 MOhm (31.4 nS)
+     - 85.2 MOhm (11.7 nS)
+     - not run
+     - not run
+   * - 1 / 2 um (until now)
+     - 38.1 MOhm (26.3 nS)
+     - 76.3 MOhm (13.1 nS)
+     - 139.5 MOhm (7.2 nS)
+     - 30.0 MOhm (33.3 nS)
+   * - 0.5 / 1 um (now)
+     - 42.4 MOhm (23.6 nS)
+     - 53.0 MOhm (18.9 nS)
+     - 43.8 MOhm (22.8 nS)
+     - 32.4 MOhm (30.9 nS)
+
+With the half-size gates the null moves 8 nS from ss_cold to ff_hot instead of 26 nS, and the downconv testbench still settles in 0.94 frames at tt and ss_cold. The series gates are now 0.5 and 1 um wide, and the code was searched again (below).
 
 .. list-table:: alcove_array ports
    :header-rows: 1

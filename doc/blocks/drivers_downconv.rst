@@ -56,9 +56,9 @@ The string alternates the two groups (C1 C5 C2 C6 C3 C7 C4 C8 from OUTP), and ea
 
 The series string fixes only the sum of the eight drops. The split into a P group and an N group leaves their difference, which is the common mode of the two lines, free, so switch charge would add up from frame to frame. Every cap is therefore emptied (top to bottom) in a reset phase DR, two cycles before each series phase (frame cycles 1 and 9). DR is a sequencer output of its own.
 
-The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 1/0.15 (NMOS) and 2/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the gate still has about 0.9 MOhm. Into the 63 fF string and the 500 fF units that settles inside the two cycles of DS, so the dead band of design review R7 costs no frames.
+The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (NMOS) and 1/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settles inside the two cycles of DS, so the dead band of design review R7 costs no frames (0.94 frames at tt and ss_cold in development runs of the downconv testbench).
 
-The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units.
+The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units. On the extracted array the same charge still set most of the null's move to ss_cold, 13 nS with VDDA at 1.62 V alone, because the rin testbench holds the outputs only 175 mV apart. The series gates were then halved: with code 1 the null moved 4.7 nS with VDDA at 1.62 V alone and 0.8 nS from tt to ss_cold, against 13.2 and 19.1 nS with the larger gates (development runs of rin, extracted array; the split is in the array notes).
 
 The string now takes 63 fF from each CTA1 output when DS closes, four times the first cut's. That charge shows as a step on the outputs at the start of each series phase, which has not been measured with these units. Larger gates were tried: W/L of 3/0.3 and 6/0.3 doubled the line error through their junctions and channel charge. After the parallel phase every plate sits within 0.35 to 0.6 V, so the parallel and reset switches are plain NMOS at L = 0.3 um.
 
