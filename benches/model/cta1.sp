@@ -110,7 +110,9 @@ ICIN 0 inn dc 0 ac 0
 set num_threads=1
 
 * WAKE, RESET AND SWEEP
-tran 10n 190u 0 50n
+* A 1 ns first step: with 10 ns the run stopped at its first steps or at the reset
+* release at tt and ss_cold once Cf was halved in a copy of CTA1.
+tran 1n 190u 0 50n
 let vid = v(inp)-v(inn)
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
