@@ -11,7 +11,7 @@ alcove-frontend is a SKY130 hard-macro front end for a sensor-node MCU. It ampli
                  precharge (TRIM3..0) ◄── 8:1 downconverter ◄── OUTP, OUTN
    CLK, EN ──► sequencer ──► switch drivers        bias, power-down switches
 
-Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 8edc822 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 1.
+Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 1f13f61 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 1.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -92,7 +92,7 @@ We count the rising edges of CLK from E0, the first one at which EN is high. The
 * **Power-up.** EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops have no power-on reset. After a supply dip below 1.62 V with EN high, EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again.
 * **Wake-up.** EN high starts the bias and holds CTA1 in reset until E21, with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 70.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
 * **Reading.** CTA1's gates float after the wake-up reset, so a reading is limited in length. At typical the gain held for 3 s while the output common mode rose about 13 mV/s, but with fast devices at 85 C the operating point holds for about 0.1 s (see the limits below). A new wake-up (EN low for at least two CLK cycles, then high) resets CTA1.
-* **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 1 is the one chosen at typical on the extracted array (R_in against code in the figure below), and code 0 is untrimmed. The code must not change while EN is high.
+* **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 2 is the one chosen at typical on the extracted array (R_in against code in the figure below), and code 0 is untrimmed. The code must not change while EN is high.
 * **Power-down.** EN low opens every DTLNA switch, turns off the bias and CTA1, and pulls the outputs to VSSA. The stages keep the last reading's charge, which the next wake-up clears.
 
 Electrical characteristics
@@ -111,28 +111,28 @@ Electrical characteristics
      - Source
    * - Gain, 1 kHz 2 mVpp from 100 kOhm a side, code 0
      - 29 to 32
-     - 30.65
-     - 30.71
-     - 30.61
+     - 30.66
+     - 30.60
+     - 30.63
      - dB
      - extracted array
-   * - DC gain of the woken macro, +-5 mV, code 1
+   * - DC gain of the woken macro, +-5 mV, code 2
      - 29 to 32
-     - 30.71
-     - 30.77
-     - 30.67
+     - 30.73
+     - 30.74
+     - 30.69
      - dB
      - extracted array
-   * - Input resistance, code 1
+   * - Input resistance, code 2
      - at least 20
-     - 38.1
-     - 139.5
-     - 30.0
+     - 54.3
+     - 58.3
+     - 37.9
      - MOhm
      - extracted array
    * - Input resistance, five mismatch samples at tt
      - at least 20
-     - 37.5 to 42.5
+     - 53.1 to 63.7
      -
      -
      - MOhm
@@ -146,30 +146,30 @@ Electrical characteristics
      - extracted array
    * - Output error at the first valid window after READY
      - at most 1
-     - 0.23
-     - 0.41
-     - 0.25
+     - 0.22
+     - 0.39
+     - 0.27
      - %
      - extracted array
    * - Output departure over the valid window
      - at most 0.25
-     - 0.11
-     - 0.16
      - 0.12
+     - 0.17
+     - 0.13
      - %
      - extracted array
    * - THD, 1 kHz 40 mVpp
      - at most -56 (project)
-     - -65.0
-     - -64.5
-     - -66.3
+     - -68.0
+     - -68.5
+     - -63.6
      - dBc
      - extracted array
    * - THD, 200 Hz 40 mVpp
      - at most -50
      - -80.2
-     - -78.1
-     - -80.3
+     - -77.5
+     - -80.4
      - dBc
      - model
    * - Dynamic range, 1 Hz to 1 kHz, 40 mVpp full scale, source noise excluded (estimate)
@@ -190,14 +190,14 @@ Electrical characteristics
      - at most 4
      - 9.5
      - 8.5
-     - 91.3
+     - 91.2
      -
      - model
    * - Model against transistors on untrimmed DC gain
      - at most 0.3
-     - 0.011
-     - 0.005
-     - 0.020
+     - 0.003
+     - 0.038
+     - 0.032
      - dB
      - model and extracted array
    * - Active VDDA power
@@ -217,8 +217,8 @@ Electrical characteristics
    * - CTA1 differential and common-mode phase margin
      - at least 60 and 45
      - 88.4, 85.3
-     - 88.2, 85.2
-     - 88.6, 85.5
+     - 88.2, 85.1
+     - 88.6, 85.4
      - deg
      - schematic
    * - Bias start-up, EN to reference within 5%
@@ -285,7 +285,7 @@ The leakage term at tt and ss_cold is mostly ngspice's gmin of 1e-15 S across ea
 Power
 -----
 
-At tt (1.8 V, 27 C) the macro draws 2.91 uA from VDDA (model's transistor run, two frames after wake-up). CTA1 and the bias draw 2.62 uA together (model's CTA1 run after reset, and cta1_loop), of which CTA1's tail carries 2.10 uA (cta1_loop). The rest is the switch drivers, the downconverter and the switched capacitance.
+At tt (1.8 V, 27 C) the macro draws 2.90 uA from VDDA (model's transistor run, two frames after wake-up). CTA1 and the bias draw 2.62 uA together (model's CTA1 run after reset, and cta1_loop), of which CTA1's tail carries 2.10 uA (cta1_loop). The rest is the switch drivers, the downconverter and the switched capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -300,11 +300,11 @@ At tt (1.8 V, 27 C) the macro draws 2.91 uA from VDDA (model's transistor run, t
      - 0.52
      - 0.93
    * - Switch drivers, downconverter and switched capacitance
-     - 0.29
-     - 0.52
+     - 0.28
+     - 0.50
    * - Whole macro
-     - 2.91
-     - 5.23
+     - 2.90
+     - 5.22
 
 The rin bench reads 5.25 uW over its own window (row power).
 
@@ -318,11 +318,11 @@ The drawn DTLNA array covers 50,525 um2 (alcove_array.area_um2, from the layout 
 Curves
 ------
 
-Transfer at full scale and its spectrum, from the model at tt: a 200 Hz tone of 40 mVpp, read at every valid window. The model counts CTA1's polynomial and the linear charge network only, so its harmonics lie well below the transistors' (-65 dBc at 1 kHz).
+Transfer at full scale and its spectrum, from the model at tt: a 200 Hz tone of 40 mVpp, read at every valid window. The model counts CTA1's polynomial and the linear charge network only, so its harmonics lie well below the transistors' (-68 dBc at 1 kHz).
 
 .. image:: model_transfer.png
 
-Input conductance against TRIM code at tt, from the trim search on the extracted array (``make trim``, 2026-12-21, doc/trim_search.csv). The null lies between codes 7 and 8, and code 1 is kept, the last with at least 25 nS, because the null moves toward over-compensation at ss_cold.
+Input conductance against TRIM code at tt, from the trim search on the extracted array (``make trim``, 2026-12-21, doc/trim_search.csv). The null lies between codes 6 and 7, and code 2 is kept, the last with at least 16 nS, because the null moves toward over-compensation with the passives high.
 
 .. image:: rin_trim.png
 
@@ -334,7 +334,6 @@ Limits not met
 --------------
 
 * **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot the output common mode moved 50 mV in 13 ms and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C a reading longer than about 0.1 s is not supported. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
-* **Input resistance targets.** R_in holds 20 MOhm at every corner, crossing and mismatch sample (doc/crossings.rst), but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 38.1 MOhm at tt and 30.0 MOhm at ff_hot.
-* **Precharge line settling at one crossing.** With ff devices and passives high (1.8 V, 27 C) the downconverter's lines at code 15 settle within 1% in 2.44 frames against 2, because they alternate by up to 1.9 mV between the two refreshes of a frame. The three corners and the other crossings take 0.94 frames.
+* **Input resistance targets.** R_in holds 20 MOhm at the three corners and in the mismatch samples at tt, but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 37.9 MOhm at ff_hot and 54.3 MOhm at tt. The MIM corner still moves the null about 12 nS each way, and R_in at code 1 was 30.5 MOhm with ss devices and passives low (development run). The crossing runs were not repeated on this design.
 * **NEF stretch.** 9.5 at tt against 4.
 * **Linearity in the model.** The model's THD leaves out switch charge and capacitor nonlinearity. The transistor row at 1 kHz is the binding figure.

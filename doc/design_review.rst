@@ -95,12 +95,12 @@ The whole macro as first-cut transistors was read again for faults between the b
    * - S6
      - THD at 40 mVpp was 3.5 dB from the limit at tt, read at the end of each hold.
      - medium
-     - The compressing element was the IRB loop, whose line gain moved by 2 to 3% with amplitude: at ss_cold THD was -54.8 dBc, -60.2 dBc with a 1.8 V supply and -64.0 dBc with the downconverter's parallel phase held off. The bottom plates on VCM before sampling (less precharge) and 500 fF downconverter units bring it to -65.4, -66.6 and -65.2 dBc at tt, ss_cold and ff_hot.
+     - The compressing element was the IRB loop, whose line gain moved by 2 to 3% with amplitude: at ss_cold THD was -54.8 dBc, -60.2 dBc with a 1.8 V supply and -64.0 dBc with the downconverter's parallel phase held off. The bottom plates on VCM before sampling (less precharge) and 500 fF downconverter units bring it to -65.4, -66.6 and -65.2 dBc at tt, ss_cold and ff_hot. With the downconverter's series gates halved (S7) it is -68.0, -68.5 and -63.6 dBc (CI run on 1f13f61).
      - thd at every corner, row thd_transistors (at most -56 dBc); Design failures, Whole macro
    * - S7
      - The R_in null moves 3 to 5 codes between corners.
      - medium
-     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in was 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot (a spread of 33 nS). Seven-cycle sampling, made for the wake-up (S5), cut the spread to 26 nS: with code 1 R_in is 38.1, 139.5 and 30.0 MOhm, so the 40 MOhm target at tt and ff_hot and the 100 MOhm stretch are still missed (signoff/pending row rin_spread). A split on the extracted array puts the spread in two terms: the MIM corner, about 12 nS each way, and the level at which the switch drivers run at VDDA = 1.62 V, 13 nS (array notes, On the extracted array).
+     - Partly repaired. On the schematic the split corners showed that the precharge line's accuracy at 1.62 V moved the null most (-15.1 nS of -24.2 nS to ss_cold). The bottom plates now go to VCM before sampling, the downconverter units are 500 fF, and the trim guard is a conductance. On the extracted array with C_PC3 of 120 fF and code 0, R_in was 35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot (a spread of 33 nS). Seven-cycle sampling, made for the wake-up (S5), cut the spread to 26 nS: with code 1 R_in is 38.1, 139.5 and 30.0 MOhm, so the 40 MOhm target at tt and ff_hot and the 100 MOhm stretch are still missed (signoff/pending row rin_spread). A split on the extracted array puts the spread in two terms: the MIM corner, about 12 nS each way, and the DS level at VDDA = 1.62 V, 13 nS, through the channel charge of the downconverter's series gates (array notes, On the extracted array). Those gates are now half as wide, the null moves 8 nS from ss_cold to ff_hot, and with code 2 R_in is 54.3, 58.3 and 37.9 MOhm (CI run on 1f13f61), so the 40 MOhm target is missed at ff_hot by 2.1 MOhm and the stretch at tt. The crossings were not rerun on this design.
      - rin at every corner and at the crossings (make crossings, Crossing and mismatch runs), the trim search on the extracted array (doc/trim_search.csv), the split corners in the array notes, on the schematic and on the extracted array
    * - S8
      - The review table said rin_check runs at every corner, the chain deck gave 1 mV a side for a 0.5 mV amplitude, README did not say that wake was read from frame averages, and CTA1's notes said two series switches keep the leakage low.

@@ -49,7 +49,9 @@ Switch drivers and downconverter
 - **The lines settled in 2.94 frames once the testbench carried the array's real load.** The first downconv testbench hung 100 fF on each line. With the array's precharge group (287 fF at code 0, 377 fF at code 15) and its PA and PB phases taking charge off the same capacitors, each parallel phase left about 40% of the error, so the lines took 2.44 frames at code 0 and 2.94 at code 15 at tt, over the row's 2. The units are now 500 fF and C_PC3 is 40 fF, so the line load is a small fraction of the downconverter's 2 pF a line.
 
 - **Larger transmission gates raised the line error.** W/L of 3/0.3 and 6/0.3 doubled the line error at tt and ff_hot through their junctions and channel charge. The gates went back to the smallest size that settles at ss_cold.
-- **downconv missed its 2 frames at one crossing after the change to seven-cycle sampling.** With ff devices and passives high the lines at code 15 differed by up to 1.9 mV between refreshes, past the 1% tolerance of 1.75 mV, and the testbench read 2.44 frames. Two terms made it. Stage B's plates load the precharge lines more than stage A's in the drawn array (134.5 fF against 113.6 fF on the P path in the extracted netlist), so each precharge of B takes about 1.9 fC more differential charge and the line after hold A sits 0.6 mV higher, at every corner. The rest was the simulator's: at ngspice's default reltol of 1e-3 the series gates' turn-off left 1.4 to 2.4 mV on the downconverter's floating string, and the amount changed with where the time steps fell on the DS edge, by up to 1.35 mV between refreshes. With reltol at 1e-4 the string repeated within 0.01 mV (development runs at ff_passives_high of two cases at code 15), so the downconv testbench now runs at 1e-4, and it read 0.94 frames at tt, ss_cold, ff_hot and this crossing (development runs). The whole-macro benches still run the downconverter at 1e-3, so their lines carry the same scatter from one refresh to the next; their figures were not checked against 1e-4.
+- **downconv missed its 2 frames at one crossing after the change to seven-cycle sampling.** With ff devices and passives high the lines at code 15 differed by up to 1.9 mV between refreshes, past the 1% tolerance of 1.75 mV, and the testbench read 2.44 frames. Two terms made it. Stage B's plates load the precharge lines more than stage A's in the drawn array (134.5 fF against 113.6 fF on the P path in the extracted netlist), so each precharge of B takes about 1.9 fC more differential charge and the line after hold A sits 0.6 mV higher, at every corner. The rest was the simulator's: at ngspice's default reltol of 1e-3 the series gates' turn-off left 1.4 to 2.4 mV on the downconverter's floating string, and the amount changed with where the time steps fell on the DS edge, by up to 1.35 mV between refreshes. With reltol at 1e-4 the string repeated within 0.01 mV (development runs at ff_passives_high of two cases at code 15), so the downconv testbench now runs at 1e-4, and it read 0.94 frames at tt, ss_cold, ff_hot and this crossing (development runs with the series gates of 1 and 2 um). With the halved gates (below) it reads 0.94 frames at the three corners in CI; the crossings were not rerun. The whole-macro benches still run the downconverter at 1e-3, so their lines carry the same scatter from one refresh to the next; their figures were not checked against 1e-4.
+
+- **The R_in null moved 19 nS from tt to ss_cold on the extracted array, 13 nS of it from VDDA at 1.62 V.** Moving one block, then one driver group, to a separate 1.8 V supply put all of it on DS, the gate drive of the downconverter's series transmission gates (development runs of rin at code 1). Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens follows the signal and the drive level. Gates of twice the size made the supply term 20 nS, and gates of half the size 4.7 nS. The series gates are now 0.5 and 1 um wide, which still settle the string at ss_cold, and the null moves 8 nS from ss_cold to ff_hot instead of 26 nS.
 
 Testbenches and simulation
 --------------------------
@@ -76,6 +78,7 @@ Model
 - **The model's CTA1 run stopped at its first time step at ss_cold and ff_hot.** The first deck loaded CTA1 with the downconverter's switches open, so the downconverter's plates had only 1 POhm paths and its junctions, and the transient gave up after 1e-10 s (timestep too small at a series switch's drain). With the downconverter in its series phase, the state it is in during the holds, the run goes through at every corner.
 - **With gmin at 1e-18 for the leakage operating point, the bias settled in its zero-current state at ss_cold.** CTA1's noise came out 16 times low and its input capacitance half. The operating point is now taken with gmin at 1e-15, which still adds about half of the kit's own gate leakage at tt, and the bench fails when the operating point draws more than 10% off the supply current after reset.
 - **CTA1 carried two instances named XSPA and two named XSPB.** The output-lift PMOS and the gate-reset NMOS of each side shared a name. ngspice kept both devices, because their model names differ, so no figure moved, but an extraction or LVS of the block would not have matched them. The lift switches are now XSLA and XSLB.
+- **The thd fault was not caught after the downconverter's series gates were halved.** With the planted half-size Cf, the model's CTA1 run stopped at its first time steps at tt and ss_cold (timestep too small, 0.1 and 0.4 ns into the run), so the fault's model gave no figure there. The run now starts with a 1 ns step instead of 10 ns, which took the same deck through at both corners and left the model's figures of the design within 0.03 dB.
 - **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.5 uVrms at the input (CI run on 8edc822), against 4.5 uVrms for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1, made with six-cycle sampling (the dynamic range as built was 51.6 dB with either sampling):
 
   * the four gate-reset switches at the smallest size (W = 0.42 um, L = 0.15 um), for less junction: 52.1 dB;

@@ -147,9 +147,9 @@ The MIM corner is now the largest term: about 8 nS each way, against 3 to 4 nS i
 On the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The figures above are from the schematic with estimated wire loads. The drawn array adds couplings between neighbouring tracks and units that draw charge from the pins in sampling, and with C_PC3 at 40 fF the null left the bank (R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt). C_PC3 is now a 7.6 um unit, about 120 fF. With six-cycle sampling the trim search on the extracted array found the sign change between codes 5 and 6 and committed code 0 (35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot, a spread of 33 nS). Seven-cycle sampling leaves less of each hold's charge on the stage, which moved the curve by about 6 nS at tt and cut the spread. The search now finds the sign change between codes 7 and 8 (doc/trim_search.csv, make trim) and commits code 1, the last with at least 25 nS.
+The figures above are from the schematic with estimated wire loads. The drawn array adds couplings between neighbouring tracks and units that draw charge from the pins in sampling, and with C_PC3 at 40 fF the null left the bank (R_in of 9.1 MOhm at code 0 and 20.6 MOhm at code 15 at tt). C_PC3 is now a 7.6 um unit, about 120 fF. With six-cycle sampling the trim search on the extracted array found the sign change between codes 5 and 6 and committed code 0 (35.9, 122.6 and 24.2 MOhm at tt, ss_cold and ff_hot, a spread of 33 nS). Seven-cycle sampling leaves less of each hold's charge on the stage, which moved the curve by about 6 nS at tt and cut the spread. With the downconverter's series gates of 1 and 2 um the search found the sign change between codes 7 and 8 and committed code 1, the last with at least 25 nS, and the figures below in the first table are of that design.
 
-.. list-table:: R_in with the committed code 1 (CI run on 8edc822, extracted array, other blocks schematic)
+.. list-table:: R_in with code 1 and the series gates of 1 and 2 um (CI run on 8edc822, extracted array, other blocks schematic)
    :header-rows: 1
 
    * - Corner
@@ -165,7 +165,7 @@ The figures above are from the schematic with estimated wire loads. The drawn ar
      - 30.0
      - 33.3
 
-The null moves 26 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target is met at ss_cold alone and the stretch is missed. The crossings are in the crossing and mismatch runs.
+The null moved 26 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target was met at ss_cold alone and the stretch was missed. The crossing and mismatch runs are of that design.
 
 We split the corners again on the extracted array with code 1 and changed one term at a time from tt (development runs of rin with signoff sim, extracted array, other blocks schematic).
 
@@ -277,7 +277,28 @@ The supply term is the level of DS, the gate drive of the downconverter's series
      - 43.8 MOhm (22.8 nS)
      - 32.4 MOhm (30.9 nS)
 
-With the half-size gates the null moves 8 nS from ss_cold to ff_hot instead of 26 nS, and the downconv testbench still settles in 0.94 frames at tt and ss_cold. The series gates are now 0.5 and 1 um wide, and the code was searched again (below).
+With the half-size gates the null moves 8 nS from ss_cold to ff_hot instead of 26 nS, and the downconv testbench still settles in 0.94 frames at tt and ss_cold. The series gates are now 0.5 and 1 um wide. The trim search on this design (doc/trim_search.csv, make trim) finds the sign change between codes 6 and 7. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C) and mismatch moved it by up to 2 nS more, so the guard is now 16 nS and the search commits code 2.
+
+.. list-table:: R_in with the committed code 2 (CI run on 1f13f61, extracted array, other blocks schematic)
+   :header-rows: 1
+
+   * - Corner
+     - R_in (MOhm)
+     - Conductance (nS)
+   * - tt
+     - 54.3
+     - 18.4
+   * - ss_cold
+     - 58.3
+     - 17.2
+   * - ff_hot
+     - 37.9
+     - 26.4
+   * - tt, five mismatch samples
+     - 53.1 to 63.7
+     - 15.7 to 18.8
+
+The 40 MOhm target is missed at ff_hot by 2.1 MOhm, and the stretch of 100 MOhm at tt is missed. Code 3 would give about 48 MOhm at ff_hot, but at code 1 the null already sat 13.3 nS toward over-compensation with ff devices and passives high, and code 3 lies 10.7 nS further, so that crossing would sit at the null, where R_in changes sign. The MIM corner term is the one left to take out, with a trim that sets the line's gain by a ratio of MIM capacitors. The crossing and mismatch runs were not repeated on this design.
 
 .. list-table:: alcove_array ports
    :header-rows: 1

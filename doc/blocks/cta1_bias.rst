@@ -99,7 +99,7 @@ Two PMOS headers (L = 0.5 um) feed VDDB and VDDC, with their gates on EN_A_B. In
 Results
 -------
 
-The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run of 2026-12-20 (schematic). The bench wakes the blocks at 1 us and holds RST from EN for 22.5 us, as the sequencer does. The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does, with the stack started at VCM, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
+The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 1f13f61 (2026-12-21, schematic). The bench wakes the blocks at 1 us and holds RST from EN for 22.5 us, as the sequencer does. The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does, with the stack started at VCM, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
 
 .. list-table:: cta1_loop
    :header-rows: 1
@@ -113,29 +113,29 @@ The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcov
      - 88.2
      - 88.6
    * - cm_pm_deg
-     - 85.4
      - 85.3
-     - 85.6
+     - 85.1
+     - 85.4
    * - loop gain at 1 kHz
-     - 685 to 803
-     - 380 to 440
-     - 545 to 624
+     - 669 to 784
+     - 388 to 449
+     - 513 to 588
    * - closed-loop gain
-     - 4.992
+     - 4.991
      - 4.985
      - 4.989
    * - output common mode after reset (V)
-     - 0.853
-     - 0.875
-     - 0.842
+     - 0.848
+     - 0.871
+     - 0.835
    * - settling error 3.1 us after the step (%)
      - 0.002
      - 0.002
-     - 0.002
+     - 0.003
    * - id_mn_na, id_mp_na
-     - 1061, 1061
-     - 775, 775
-     - 1344, 1344
+     - 1033, 1033
+     - 757, 757
+     - 1309, 1309
 
 The bias_start figures below are from the same CI run for start_us, and from development runs for the rest.
 

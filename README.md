@@ -13,28 +13,28 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit 8edc822 ("Sample for seven cycles with the bottom plates on VCM in the half cycle before ...", 2026-12-21), with the committed trim code 1 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbench and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit 1f13f61 ("Start the model's CTA1 run with a 1 ns step ...", 2026-12-21), with the committed trim code 2 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbench and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.65 | 30.71 | 30.61 | extracted array |
-| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.71 | 30.77 | 30.67 | extracted array |
-| rin: input resistance, committed code (MOhm) | at least 20 | 38.1 | 139.5 | 30.0 | extracted array |
-| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 37.5 to 42.5 | | | extracted array |
-| rin_stretch (MOhm, stretch) | at least 100 | 38.1 (missed) | | | extracted array |
+| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.66 | 30.60 | 30.63 | extracted array |
+| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.73 | 30.74 | 30.69 | extracted array |
+| rin: input resistance, committed code (MOhm) | at least 20 | 54.3 | 58.3 | 37.9 | extracted array |
+| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 53.1 to 63.7 | | | extracted array |
+| rin_stretch (MOhm, stretch) | at least 100 | 54.3 (missed) | | | extracted array |
 | wake: EN to output within 1% (us) | at most 100 | 65.3 | 70.3 | 60.3 | extracted array |
 | wake_margin: the same with 20% margin (us) | at most 80 | 65.3 | 70.3 | 60.3 | extracted array |
-| wake_ready: output error at READY (%) | at most 1 | 0.23 | 0.41 | 0.25 | extracted array |
-| valid_ripple: output over the valid window (%) | at most 0.25 | 0.11 | 0.16 | 0.12 | extracted array |
-| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -65.0 | -64.5 | -66.3 | extracted array |
+| wake_ready: output error at READY (%) | at most 1 | 0.22 | 0.39 | 0.27 | extracted array |
+| valid_ripple: output over the valid window (%) | at most 0.25 | 0.12 | 0.17 | 0.13 | extracted array |
+| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -68.0 | -68.5 | -63.6 | extracted array |
 | power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.25 | | | extracted array |
 | pdown: power-down analog current (nA) | at most 100 | | | 0.16 | extracted array |
 | dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.6 (missed) | model |
-| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.2 | -78.1 | -80.3 | model |
-| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.5 (missed) | 8.5 (missed) | 91.3 (missed) | model |
-| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.011 | 0.005 | 0.020 | model and extracted array |
+| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.2 | -77.5 | -80.4 | model |
+| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.5 (missed) | 8.5 (missed) | 91.2 (missed) | model |
+| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.003 | 0.038 | 0.032 | model and extracted array |
 | cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 | schematic |
-| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.2 | 85.5 | schematic |
+| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.1 | 85.4 | schematic |
 | bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 | schematic |
 | downconv_settle: precharge lines within 1% (frames) | at most 2 | 0.94 | 0.94 | 0.94 | extracted array |
 | drivers_leak: drivers with every phase low (nA) | at most 40 | 0.051 | 0.043 | 0.093 | schematic |
@@ -45,7 +45,7 @@ Every figure below is from the clean-clone CI run of `.ci/run` on commit 8edc822
 | seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.21 | | | routed sequencer |
 | seq_route: violations after detailed routing | at most 0 | 0 | | | routed sequencer |
 
-Both configurations ran whole. signoff/alcove.toml had every row met but dr at ff_hot, and its three planted faults caught (pdown, seq_bench and thd). It ended SIGNOFF FAIL rather than OPEN in that run because signoff/pending still listed wake_margin, which that commit met, and signoff fails a pending row under which nothing fails; the next commit removed the row and changed only documents. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The dynamic range at ff_hot is set by the shot noise of the 0.32 pA leakage on each of CTA1's floating gates (the datasheet's noise budget). The wake figures are read at every valid window, so their resolution is 5 us. The crossings and the mismatch runs at ss_cold and ff_hot are in doc/crossings.rst (`make crossings`, 2026-12-21, on the seven-cycle sampling). Every row holds at every crossing but downconv_settle with ff devices and passives high, where the lines at code 15 alternate by up to 1.9 mV between the two refreshes of a frame, past the 1% tolerance of 1.75 mV, and read 2.44 frames against 2 (listed in signoff/pending). R_in is lowest, 31.0 MOhm, with ss devices and passives low, and 29.8 MOhm in the ff_hot mismatch samples, and the wake-up takes at most 70.3 us.
+Both configurations ran whole. signoff/alcove.toml had every row met but dr at ff_hot, and its three planted faults caught (pdown, seq_bench and thd), so it ended SIGNOFF OPEN. In the run before it, on 0124216, with the model's CTA1 run still starting with a 10 ns step, the thd fault's model run stopped at its first time steps at tt and ss_cold and the fault was not caught there; every other figure of that run equals the one in the table. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The dynamic range at ff_hot is set by the shot noise of the 0.32 pA leakage on each of CTA1's floating gates (the datasheet's noise budget). The wake figures are read at every valid window, so their resolution is 5 us. The crossing and mismatch runs in doc/crossings.rst (`make crossings`, 2026-12-21) are of the previous design, with the downconverter's series gates twice as large and code 1, and were not run again on this one (listed in signoff/pending). On that design every row held at every crossing but downconv_settle with ff devices and passives high (2.44 frames against 2), which came from the simulator's tolerance on the downconverter's floating string (Design failures, Switch drivers and downconverter). On this design R_in at code 1 was 30.5 MOhm with ss devices and passives low and 97.1 MOhm with ff devices and passives high (development runs).
 
 The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extracted layout the six bottom plates of the P path total 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
 
@@ -96,17 +96,18 @@ The datasheet is doc/datasheet.rst. Block notes, the model's among them, are in 
 
 ## Trim
 
-The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 25 nS, because from tt the null moves toward over-compensation at ss_cold (by about 19 nS at code 1 with seven-cycle sampling). The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, on the seven-cycle sampling) finds the sign change between codes 7 and 8, inside the bank, and commits code 1. Code 0 is the untrimmed code of the gain rows.
+The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 16 nS. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C), and mismatch moved it by up to 2 nS more. The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, with the half-size series gates in the downconverter) finds the sign change between codes 6 and 7, inside the bank, and commits code 2. Code 0 is the untrimmed code of the gain rows. `python3 tools/trim.py --table-only` chooses the code again from the committed table without simulating.
 
 | Code | R_in at tt (MOhm, extracted array) |
 |---|---|
-| 0 (untrimmed) | 29.2 |
-| 1 (committed) | 38.1 |
-| 3 | 63.7 |
-| 5 | 128 |
-| 7 | 1392 |
-| 8 | -1098 |
-| 15 | -53.2 |
+| 0 (untrimmed) | 31.6 |
+| 1 | 42.4 |
+| 2 (committed) | 54.3 |
+| 3 | 77.3 |
+| 5 | 199 |
+| 6 | 589 |
+| 7 | -464 |
+| 15 | -45.9 |
 
 ## Sequencer flow
 
@@ -123,20 +124,20 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 ## Simulation cost
 
-The clean-clone `.ci/run` above took 1475 s on 8 cores (24.6 minutes, 129 CPU minutes), of which the two signoff runs took most; the same script took 1394 s and 1429 s on the two commits before the seven-cycle sampling. Wall time of each run in it, one ngspice thread a run, from its run folder's file times at tt:
+The clean-clone `.ci/run` above took 2731 s on 8 cores (45.5 minutes, 250 CPU minutes), of which the two signoff runs took most. This machine ran the same benches about twice as slowly as the one that gave 1475 s and 129 CPU minutes on 8edc822: rin at tt, with the earlier design and several runs side by side, took 473 s in a development run here, against 247 s there. The CI aim of 30 minutes is missed on this machine. The downconv testbench also runs at reltol 1e-4 now. Wall time of each run in it, one ngspice thread a run, from its run folder's file times at tt, with eight runs side by side:
 
 | Bench | Simulated time | Run (s) |
 |---|---|---|
-| chain, thd | 1.11 ms | 368, 370 |
-| rin | 0.39 ms | 247 |
-| wake | 0.56 ms, two cases | 174 |
-| downconv | 31 us, four cases, each with a whole array | 692 to 704 |
-| model | 0.21 ms of the woken macro, CTA1 for 190 us, the capacitance runs | 96 to 103 |
-| seq_flow | the stock OpenROAD flow and two timing runs | 74 |
-| pdown, cta1_loop, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 0 to 25 |
+| chain, thd | 1.11 ms | 721, 661 |
+| rin | 0.39 ms | 519 |
+| wake | 0.56 ms, two cases | 319 |
+| downconv | 36 us twice (codes 0 and 15), five cases, each with a whole array, reltol 1e-4 | 1210 to 1261 (all three corners) |
+| model | 0.21 ms of the woken macro, CTA1 for 190 us, the capacitance runs | 239 to 261 (all three corners) |
+| seq_flow | the stock OpenROAD flow and two timing runs | 149 |
+| pdown, cta1_loop, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 0 to 53 |
 
-The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes, and `make trim` 16 rin runs, six at a time, in about 11 minutes.
+The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes on the earlier machine; it was not run on this one. `make trim` runs 16 rin runs, eight at a time, and took about 26 minutes here.
 
 ## Open items
 
-signoff/pending lists every row that is not met. One is a row of the specification's table: the dynamic range at ff_hot, which the gate leakage of CTA1 limits to 51.6 dB (three attempts in doc/failures.rst, best 58.1 dB). The others are targets of the second review that are not met: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot), the spread of the R_in null between corners (40 MOhm at tt and ff_hot and the 100 MOhm stretch are missed), and a CTA1 testbench case whose cause is not found. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
+signoff/pending lists every row that is not met. One is a row of the specification's table: the dynamic range at ff_hot, which the gate leakage of CTA1 limits to 51.6 dB (three attempts in Design failures, Model, best 58.1 dB). The others are targets of the second review that are not met, and one part not done: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot, and at ff_hot the gain is lost about 0.15 s after the wake-up), the spread of the R_in null (40 MOhm at ff_hot and the 100 MOhm stretch are missed), and the crossing and mismatch runs, which were not run again on this design. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
