@@ -117,7 +117,7 @@ def main():
     args = parser.parse_args()
     transfer(args.spec, args.out, args.label)
     noise(args.spec, args.out, args.label)
-    trim(args.out, args.label)
+    trim(args.out, "trim search, doc/trim_search.csv")
     wake(args.spec, args.out, args.label)
 
 
