@@ -98,19 +98,22 @@ def rin_windows(wave, names):
 
 def rin(folder):
     wave = read_wrdata(folder / "rin_wave.txt",
-                       ["iin_p", "iin_n", "vsrc", "vpin", "vout", "pdda", "hold_a", "hold_b"])
+                       ["iin_p", "iin_n", "vsrc", "vpin", "vout", "vocm", "pdda", "hold_a",
+                        "hold_b"])
     pos, neg = rin_windows(wave, ["vpin", "vsrc", "pdda"])
     resistance = rin_from_windows(pos["q"], neg["q"], pos["vpin"], neg["vpin"], FRAME_S)
 
     # output at the valid instants inside each window
     instants, vout = valid_readings(wave, "vout")
-    readings = {}
+    vocm = values_at(wave["time"], wave["vocm"], instants)
+    readings, common_modes = {}, []
     for label, window in (("pos", pos), ("neg", neg)):
         inside = (instants > window["start"]) & (instants < window["end"])
         if inside.sum() < 2 * RIN_WINDOW_FRAMES:
             raise SystemExit(f"{inside.sum()} valid windows in the {label} window, "
                              f"{2 * RIN_WINDOW_FRAMES} expected")
         readings[label] = instants[inside], vout[inside]
+        common_modes += list(vocm[inside])
     gain = ((readings["pos"][1].mean() - readings["neg"][1].mean())
             / (pos["vsrc"] - neg["vsrc"]))
     if gain <= 0:
@@ -122,6 +125,8 @@ def rin(folder):
         "dc_gain_db": 20 * math.log10(gain),
         "power_uw": pos["pdda"] * 1e6,
         "ripple_pct": ripple * 100,
+        "out_cm_min_v": min(common_modes),
+        "out_cm_max_v": max(common_modes),
     }
 
 

@@ -27,9 +27,10 @@ let iin_n = i(Vin)
 let vsrc = v(src_p) - v(src_n)
 let vpin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn))/2
 let pdda = -i(Vdda) * v(vdda)
 let hold_a = v(xdut.ha)
 let hold_b = v(xdut.hb)
-wrdata rin_wave.txt iin_p iin_n vsrc vpin vout pdda hold_a hold_b
+wrdata rin_wave.txt iin_p iin_n vsrc vpin vout vocm pdda hold_a hold_b
 .endc
 .end

@@ -99,6 +99,36 @@ def test_wake_fails_without_ready(tmp_path):
         post.wake(tmp_path)
 
 
+def rin_macro_record(cm_pos, cm_neg):
+    """A 50 MOhm input, a gain of 35 and a known output common mode in each polarity."""
+    time, vsrc, current = rin_record(50e6)
+    hold_a, hold_b = hold_phases(time)
+    vout = 35 * vsrc
+    vocm = np.where(time < post.RIN_STEP_S, cm_pos, cm_neg)
+    power = np.full_like(time, 5e-6)
+    return time, [current, -current, vsrc, vsrc, vout, vocm, power, hold_a, hold_b]
+
+
+@pytest.mark.parametrize("cm_pos, cm_neg", [(0.83, 0.86), (0.86, 0.83)])
+def test_rin_reads_resistance_gain_and_the_output_common_mode_range(tmp_path, cm_pos, cm_neg):
+    time, vectors = rin_macro_record(cm_pos, cm_neg)
+    write_wrdata(tmp_path / "rin_wave.txt", time, vectors)
+    figures = post.rin(tmp_path)
+    assert figures["rin_mohm"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(35), abs=0.01)
+    assert figures["power_uw"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["out_cm_min_v"] == pytest.approx(0.83, abs=1e-9)
+    assert figures["out_cm_max_v"] == pytest.approx(0.86, abs=1e-9)
+
+
+def test_rin_fails_on_a_record_without_the_common_mode(tmp_path):
+    time, vectors = rin_macro_record(0.84, 0.84)
+    del vectors[5]
+    write_wrdata(tmp_path / "rin_wave.txt", time, vectors)
+    with pytest.raises(ValueError):
+        post.rin(tmp_path)
+
+
 def test_chain_gain_of_a_known_tone_read_at_the_valid_instants(tmp_path):
     time = np.arange(0, 1.11e-3, 20e-9)
     vin = 2e-3 / 2 * np.sin(2 * math.pi * 1e3 * time)
