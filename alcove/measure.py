@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy import integrate, linalg
 
 # Below this many points a period the trapezoid weights no longer keep the
 # tone apart from its harmonics.
@@ -106,8 +107,7 @@ def window_integrals(t, y, edges):
     _check_window(t, edges[0], edges[-1])
     edges = np.clip(edges, t[0], t[-1])
     grid, values = _on_grid(t, y, edges)
-    steps = np.diff(grid) * (values[1:] + values[:-1]) / 2
-    running = np.concatenate(([0.0], np.cumsum(steps)))
+    running = integrate.cumulative_trapezoid(values, grid, initial=0)
     return np.diff(running[np.searchsorted(grid, edges)])
 
 
@@ -153,13 +153,12 @@ def sine_fit(t, y, freq, t_start, periods):
                          f"at least {MIN_POINTS_PER_PERIOD} a period needed")
 
     omega = 2 * math.pi * freq
-    basis = np.array([np.ones_like(grid), np.sin(omega * grid), np.cos(omega * grid)])
+    basis = np.column_stack([np.ones_like(grid), np.sin(omega * grid), np.cos(omega * grid)])
     weights = np.zeros_like(grid)
     weights[1:] += np.diff(grid) / 2
     weights[:-1] += np.diff(grid) / 2
-    gram = (basis * weights) @ basis.T
-    projection = (basis * weights) @ values
-    offset, a, b = np.linalg.solve(gram, projection)
+    root = np.sqrt(weights)
+    offset, a, b = linalg.lstsq(basis * root[:, None], values * root)[0]
     return math.hypot(a, b), math.atan2(b, a), offset
 
 
@@ -246,7 +245,7 @@ def harmonic_amplitudes(t, y, freq, count):
     columns = [np.ones_like(t)]
     for order in range(1, int(count) + 1):
         columns += [np.sin(order * omega * t), np.cos(order * omega * t)]
-    solution = np.linalg.lstsq(np.array(columns).T, y, rcond=None)[0]
+    solution = linalg.lstsq(np.column_stack(columns), y)[0]
     return np.hypot(solution[1::2], solution[2::2])
 
 

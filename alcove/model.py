@@ -10,9 +10,12 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from numpy.polynomial import polynomial
+from scipy import constants, fft, integrate, linalg, sparse
+from scipy.sparse import csgraph
 
-K_BOLTZMANN = 1.380649e-23
-Q_ELECTRON = 1.602176634e-19
+K_BOLTZMANN = constants.k
+Q_ELECTRON = constants.e
 
 CYCLE_S = 625e-9
 CYCLES_PER_FRAME = 16
@@ -96,68 +99,55 @@ class ChargeNetwork:
         if self.c.shape != (len(self.nodes), len(self.nodes)):
             raise ValueError("capacitance matrix does not match the node list")
         self.v = np.zeros(len(self.nodes))
+        self.known_groups = {}
 
     def charge(self):
         return self.c @ self.v
 
     def groups(self, closed):
-        parent = list(range(len(self.nodes)))
-
-        def root(k):
-            while parent[k] != k:
-                parent[k] = parent[parent[k]]
-                k = parent[k]
-            return k
-
-        for a, b in closed:
-            parent[root(self.index[a])] = root(self.index[b])
-        labels = [root(k) for k in range(len(self.nodes))]
-        members = {}
-        for k, label in enumerate(labels):
-            members.setdefault(label, []).append(k)
-        return list(members.values())
+        """Group number of every node, shared by the nodes that closed switches join."""
+        # Every frame repeats the same few switch sets, and building the graph
+        # costs more than the settling, so each set's groups are kept.
+        key = tuple(closed)
+        if key not in self.known_groups:
+            count = len(self.nodes)
+            ends = np.array([(self.index[a], self.index[b]) for a, b in closed], dtype=int)
+            ends = ends.reshape(-1, 2)
+            switches = sparse.coo_array((np.ones(len(ends)), (ends[:, 0], ends[:, 1])),
+                                        shape=(count, count))
+            self.known_groups[key] = csgraph.connected_components(switches, directed=False)[1]
+        return self.known_groups[key]
 
     def settle(self, closed, driven):
         """New node potentials; returns the charge that each driven node supplied."""
+        unknown = sorted(name for name, value in driven.items() if not math.isfinite(value))
+        if unknown:
+            raise ValueError(f"driven nodes {unknown} have no finite level")
         q_old = self.charge()
-        groups = self.groups(closed)
-        fixed = {}
-        floating = []
-        for members in groups:
-            sources = {name for name in driven if self.index[name] in members}
-            if len(sources) > 1:
-                values = {driven[name] for name in sources}
-                if len(values) > 1:
-                    raise ValueError(f"switches short driven nodes {sorted(sources)}")
-            if sources:
-                value = driven[next(iter(sources))]
-                for k in members:
-                    fixed[k] = value
-            else:
-                floating.append(members)
+        labels = self.groups(closed)
+        sources = {}
+        for name in driven:
+            sources.setdefault(labels[self.index[name]], []).append(name)
 
         v_new = np.zeros(len(self.nodes))
-        for k, value in fixed.items():
-            v_new[k] = value
-        if floating:
+        for group, names in sources.items():
+            if len({driven[name] for name in names}) > 1:
+                raise ValueError(f"switches short driven nodes {sorted(names)}")
+            v_new[labels == group] = driven[names[0]]
+        floating = np.array([group for group in range(labels.max() + 1) if group not in sources])
+        if len(floating):
             # one unknown a floating group: sum over the group of C V_new equals its old charge
-            incidence = np.zeros((len(floating), len(self.nodes)))
-            for g, members in enumerate(floating):
-                incidence[g, members] = 1
+            incidence = (labels == floating[:, None]).astype(float)
             rows = incidence @ self.c
             known = rows @ v_new
             system = rows @ incidence.T
             target = incidence @ q_old - known
-            v_groups = np.linalg.solve(system, target)
+            v_groups = linalg.solve(system, target)
             v_new += incidence.T @ v_groups
         self.v = v_new
 
-        q_new = self.charge()
-        supplied = {}
-        for name in driven:
-            members = next(m for m in groups if self.index[name] in m)
-            supplied[name] = float(np.sum(q_new[members] - q_old[members]))
-        return supplied
+        moved = np.bincount(labels, weights=self.charge() - q_old)
+        return {name: float(moved[labels[self.index[name]]]) for name in driven}
 
 
 # FRONT END
@@ -376,11 +366,11 @@ class Cta1Polynomial:
             raise ValueError("too few sweep points for the polynomial")
         if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
             raise ValueError("sweep holds NaN or infinite values")
-        return cls(np.polynomial.polynomial.polyfit(x, y, order))
+        return cls(linalg.lstsq(polynomial.polyvander(x, order), y)[0])
 
     def __call__(self, x):
         # offset removed: CTA1's output is read against its value after reset
-        return float(np.polynomial.polynomial.polyval(x, self.coefficients) - self.coefficients[0])
+        return float(polynomial.polyval(x, self.coefficients) - self.coefficients[0])
 
     @property
     def gain(self):
@@ -391,7 +381,8 @@ def harmonic_distortion_dbc(function, amplitude, harmonics=5, points=4096):
     """THD of function() driven by a sine of `amplitude`, from its Fourier series."""
     phase = 2 * math.pi * np.arange(points) / points
     y = np.array([function(amplitude * math.sin(p)) for p in phase])
-    spectrum = np.abs(np.fft.rfft(y)) / points * 2
+    # one whole period, so no window
+    spectrum = np.abs(fft.rfft(y)) / points * 2
     fundamental = spectrum[1]
     rest = spectrum[2:harmonics + 1]
     return 20 * math.log10(math.sqrt(np.sum(rest ** 2)) / fundamental)
@@ -422,7 +413,7 @@ def precharge_ktc_psd(c_pc, c_bp, c_s, f_s, temp_c, gain, plates=2):
 
 
 def band_power(freq, psd, f_low, f_high):
-    """Integral of a PSD over f_low..f_high, log-spaced points, trapezoids in log-log."""
+    """Integral of a PSD over f_low..f_high, interpolated in log-log onto log-spaced points."""
     freq = np.asarray(freq, dtype=float)
     psd = np.asarray(psd, dtype=float)
     if freq[0] > f_low or freq[-1] < f_high:
@@ -431,7 +422,7 @@ def band_power(freq, psd, f_low, f_high):
         raise ValueError("PSD holds a value that is not positive and finite")
     grid = np.logspace(math.log10(f_low), math.log10(f_high), 2000)
     values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(psd)))
-    return float(np.trapezoid(values, grid))
+    return float(integrate.trapezoid(values, grid))
 
 
 def folded_power(freq, psd, f_read, f_low, f_high, f_top):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg
 
 from alcove import model
 from alcove.measure import frame_averages, harmonic_amplitudes, read_wrdata, thd_db
@@ -330,6 +331,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError, np.linalg.LinAlgError) as error:
+    except (BenchError, ValueError, OSError, linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

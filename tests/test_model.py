@@ -131,6 +131,18 @@ def test_shorted_sources_are_refused():
         network.settle([("a", "b")], {"a": 0.0, "b": 1.0})
 
 
+def test_a_drive_that_is_not_finite_is_refused():
+    # 1 pF from a to b, 1 pF from each to ground: b floats to half of a
+    network = model.ChargeNetwork(["a", "b"], [[2e-12, -1e-12], [-1e-12, 2e-12]])
+    supplied = network.settle([], {"a": 1.0})
+    assert network.v == pytest.approx([1.0, 0.5], rel=1e-12)
+    assert supplied["a"] == pytest.approx(1.5e-12, rel=1e-12)
+    with pytest.raises(ValueError):
+        network.settle([], {"a": math.nan})
+    with pytest.raises(ValueError):
+        network.settle([("a", "b")], {"b": math.inf})
+
+
 # CTA1 POLYNOMIAL AND DISTORTION
 
 def test_thd_of_a_known_cubic():
