@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import fft, signal
 
 import matplotlib
 matplotlib.use("Agg")
@@ -47,11 +48,11 @@ def transfer(spec, out, label):
     left.grid(alpha=0.3)
 
     values = tone["output_v"] - tone["output_v"].mean()
-    window = np.hanning(len(values))
-    spectrum = np.abs(np.fft.rfft(values * window))
+    window = signal.windows.hann(len(values))
+    spectrum = np.abs(fft.rfft(values * window))
     spectrum_db = 20 * np.log10(spectrum / spectrum.max() + 1e-12)
     step = np.median(np.diff(tone["time_s"]))
-    freq = np.fft.rfftfreq(len(values), step)
+    freq = fft.rfftfreq(len(values), step)
     right.plot(freq / 1e3, spectrum_db, linewidth=0.8)
     right.set_xlim(0, 2)
     right.set_ylim(-140, 5)
