@@ -75,8 +75,8 @@ def thd(folder):
 
 # RIN
 # window ends one step before the input step and at the end of the run
-RIN_STEP_S = 210e-6
-RIN_STOP_S = 390e-6
+RIN_STEP_S = 150e-6
+RIN_STOP_S = 300e-6
 RIN_WINDOW_FRAMES = 2
 
 
@@ -140,7 +140,7 @@ def rin_check(folder):
 # WAKE
 # First case: supplies ramped over 100 us with EN low, EN rising at 110 us.
 # Second case: EN again at 310 us after a reading at -20 mV.
-WAKE_CASES = (("ramp", 110e-6, 250e-6), ("after_reading", 310e-6, 560e-6))
+WAKE_CASES = (("ramp", 110e-6, 250e-6), ("after_reading", 310e-6, 460e-6))
 WAKE_FINAL_FRAMES = 2
 WAKE_TOL = 0.01
 

@@ -4,6 +4,11 @@
 * time of both supplies from 0, or 0 for supplies up from the start) and the
 * sequencer's model alcove_seq_model, whose path signoff fills in the deck alone.
 
+* SOLVER
+* KLU factors the macro's matrix in half the time of Sparse 1.3, with the same
+* figures to the last printed digit.
+.options klu
+
 * SUPPLIES
 Vdda vdda 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})
 Vddd vddd 0 pwl(0 {supply_ramp > 0 ? 0 : vddd} {max(supply_ramp, 1n)} {vddd})

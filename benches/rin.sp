@@ -7,8 +7,8 @@ alcove rin: input resistance, DC gain and power with the committed trim code
 .model alcove_seq_model d_cosim(simulation="$ROOT/build/cosim/alcove_seq_cosim.so")
 
 * INPUT
-* +5 mV until settled, then -5 mV for 16 frames; each window is two frames
-.param step_at=210u
+* +5 mV until settled, then -5 mV for 15 frames; each window is two frames
+.param step_at=150u
 Vsp src_p 0 pwl(0 0.4525 {step_at} 0.4525 {step_at+1u} 0.4475)
 Vsn src_n 0 pwl(0 0.4475 {step_at} 0.4475 {step_at+1u} 0.4525)
 
@@ -21,7 +21,7 @@ Ven en_src 0 pwl(0 0 1u 0 1.005u {vddd})
 .save v(src_p) v(src_n) v(inp) v(inn) v(outp) v(outn) i(Vip) i(Vin) i(Vdda) v(vdda) v(xdut.ha) v(xdut.hb)
 
 .control
-tran 50n 390u 0 100n
+tran 50n 300u 0 100n
 let iin_p = i(Vip)
 let iin_n = i(Vin)
 let vsrc = v(src_p) - v(src_n)

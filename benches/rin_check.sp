@@ -2,7 +2,7 @@ alcove rin_check: the rin windows and tolerances on a known 50 MOhm across the i
 
 * Same sources, ammeters, time step, windows and options as rin, with the macro
 * replaced by a resistor, so the reading must be 50 MOhm.
-.param step_at=210u
+.param step_at=150u
 Vsp src_p 0 pwl(0 0.4525 {step_at} 0.4525 {step_at+1u} 0.4475)
 Vsn src_n 0 pwl(0 0.4475 {step_at} 0.4475 {step_at+1u} 0.4525)
 Vip src_p src_p_m 0
@@ -18,7 +18,7 @@ Cpinn inn 0 12p
 .save v(src_p) v(src_n) v(inp) v(inn) i(Vip) i(Vin)
 
 .control
-tran 50n 390u 0 100n
+tran 50n 300u 0 100n
 let iin_p = i(Vip)
 let iin_n = i(Vin)
 let vsrc = v(src_p) - v(src_n)

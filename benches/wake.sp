@@ -17,7 +17,7 @@ Ven en_src 0 pwl(0 0 110u 0 110.005u {vddd} 300u {vddd} 300.005u 0 310u 0 310.00
 .save v(outp) v(outn) v(xdut.ha) v(xdut.hb) v(ready)
 
 .control
-tran 50n 560u 0 200n
+tran 50n 460u 0 200n
 let vout = v(outp) - v(outn)
 let hold_a = v(xdut.ha)
 let hold_b = v(xdut.hb)

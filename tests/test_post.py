@@ -59,7 +59,7 @@ def hold_phases(time, first_frame=0.0):
 
 
 def wake_record(tau, ready_after):
-    time = np.arange(0, 560e-6, 5e-9)
+    time = np.arange(0, post.WAKE_CASES[-1][2], 5e-9)
     final = 0.175
     vout = np.zeros_like(time)
     ready = np.zeros_like(time)
@@ -79,15 +79,28 @@ def test_wake_time_of_a_known_first_order_settling(tmp_path):
     # reading is at 179.325 us.
     assert figures["wake_us"] == pytest.approx(69.325, abs=5e-3)
     assert figures["wake_ramp_us"] == pytest.approx(figures["wake_after_reading_us"], abs=1e-2)
-    # READY at 190 us; the next reading, 194.325 us, is exp(-84.325/15) from final.
-    assert figures["ready_error_pct"] == pytest.approx(100 * math.exp(-84.325 / 15), rel=1e-3)
+    # READY 80 us after enable; the next reading is 84.325 us after it.
+    assert figures["ready_error_pct"] == pytest.approx(ready_error(15e-6, 84.325e-6), rel=1e-3)
+
+
+def ready_error(tau, after):
+    """Worst error of the first-order record at `after` from enable, against each case's
+    final value, the mean of its readings in the last two frames."""
+    errors = []
+    for _, enable, stop in post.WAKE_CASES:
+        instants = np.arange(4.325e-6, stop, 5e-6)
+        last = instants[instants > stop - post.WAKE_FINAL_FRAMES * post.FRAME_S]
+        final = np.mean(1 - np.exp(-(last - enable) / tau))
+        errors.append(100 * abs(1 - math.exp(-after / tau) - final) / final)
+    return max(errors)
 
 
 def test_wake_error_at_an_early_ready(tmp_path):
     time, vectors = wake_record(15e-6, 30e-6)
     write_wrdata(tmp_path / "wake_wave.txt", time, vectors)
     figures = post.wake(tmp_path)
-    assert figures["ready_error_pct"] == pytest.approx(100 * math.exp(-34.325 / 15), rel=1e-3)
+    assert figures["ready_error_pct"] == pytest.approx(100 * math.exp(-34.325 / 15), rel=1e-2)
+    assert figures["ready_error_pct"] == pytest.approx(ready_error(15e-6, 34.325e-6), rel=1e-3)
     assert figures["ready_error_pct"] > 1
 
 
