@@ -11,7 +11,7 @@ alcove-frontend is a SKY130 hard-macro front end for a sensor-node MCU. It ampli
                  precharge (TRIM3..0) ◄── 8:1 downconverter ◄── OUTP, OUTN
    CLK, EN ──► sequencer ──► switch drivers        bias, power-down switches
 
-Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 1f13f61 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 1.
+Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 1f13f61 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 2 (circuits/trim_code.inc).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -57,7 +57,7 @@ Ports
      - Input common mode, and the reference of the precharge lines, the bottom-plate reset and CTA1's input plates
    * - OUTP, OUTN
      - out
-     - common mode 0.84 to 0.95 V, +-0.35 V
+     - common mode 0.84 to 0.95 V (not met at every corner, see below), +-0.35 V
      - CTA1 outputs for 1 pF each, valid in the window below
    * - CLK
      - in
@@ -84,14 +84,16 @@ Ports
      - 1.62 to 1.98 V, within 0.1 V of VDDA
      - Sequencer
 
+The output common-mode range above is not met at every corner. cta1_loop read 0.835 V after reset at ff_hot (CI run on 1f13f61, schematic), a review run of the woken macro at tt read 0.83 to 0.84 V at the valid windows with the inputs at VCM (review case T7), and at ff_hot the common mode passes 0.95 V within a reading (see Reading). No run yet gives the range of the woken macro at every corner.
+
 Using it
 --------
 
-We count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. Each stage samples for seven cycles (from the middle of one cycle to the middle of the seventh after it) and holds for five, and the two stages alternate, so the output carries a new value every half frame. The output holds that value over the last cycle of each hold, the cycle that ends at every eighth edge E8m from E32 on. This is the valid window. The ADC should sample at its end, where the differential output is within 0.25% of its value over the whole window (row valid_ripple). Outside the window the output steps by about 3% as a hold opens.
+We count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. Each stage samples for seven cycles (from the middle of one cycle to the middle of the seventh after it) and holds for five, and the two stages alternate, so the output carries a new value every half frame. The output holds that value over the last cycle of each hold, the cycle that ends at every eighth edge E8m from E32 on. This is the valid window. The ADC should sample at its end, where the differential output is within 0.25% of its value over the whole window (row valid_ripple). Outside the window the output steps by about 3% as a hold opens (development run of rin at tt on the first extracted array).
 
 * **Power-up.** EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops have no power-on reset. After a supply dip below 1.62 V with EN high, EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again.
-* **Wake-up.** EN high starts the bias and holds CTA1 in reset until E21, with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 70.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
-* **Reading.** CTA1's gates float after the wake-up reset, so a reading is limited in length. At typical the gain held for 3 s while the output common mode rose about 13 mV/s, but with fast devices at 85 C the operating point holds for about 0.1 s (see the limits below). A new wake-up (EN low for at least two CLK cycles, then high) resets CTA1.
+* **Wake-up.** EN high starts the bias at E1 and holds CTA1 in reset from E1 to E21 (12.5 us), with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 70.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
+* **Reading.** CTA1's gates float after the wake-up reset, so a reading is limited in length. In development runs of CTA1 with its bias and loads (schematic, no mismatch) the gain held for 3 s at typical while the output common mode rose about 13 mV/s. With fast devices at 85 C the output common mode rose 50 mV in 13 ms and stood at 1.29 V after 0.1 s, and the gain fell by 2% after about 0.15 s (see the limits below). A new wake-up (EN low for at least two CLK cycles, then high) resets CTA1.
 * **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 2 is the one chosen at typical on the extracted array (R_in against code in the figure below), and code 0 is untrimmed. The code must not change while EN is high.
 * **Power-down.** EN low opens every DTLNA switch, turns off the bias and CTA1, and pulls the outputs to VSSA. The stages keep the last reading's charge, which the next wake-up clears.
 
@@ -245,6 +247,8 @@ Electrical characteristics
 
 The sequencer's self-checking testbench and its reset test in Icarus report no failure and no unknown output, and its detailed routing has no violation (same run).
 
+Note that in the CI run on 1f13f61 the cta1_loop bench and the model's CTA1 run held RST for 22.5 us, where the sequencer holds it for 12.5 us (E1 to E21), and that cta1_loop loaded the outputs with the first cut's 15.6 fF downconverter string, where the present string presents 62.5 fF. The phase margins, the CTA1 and bias currents under Power and the model's CTA1 terms are therefore of that reset and load.
+
 Noise budget
 ------------
 
@@ -278,7 +282,7 @@ The noise is an estimate. ngspice has no periodic noise analysis, so the model a
      - 2.94
      - 37.0
 
-The leakage term at tt and ss_cold is mostly ngspice's gmin of 1e-15 S across each junction, which the model keeps. At ff_hot each gate leaks 0.32 pA, and the random walk that its shot noise drives dominates the band.
+The leakage term at tt and ss_cold is mostly ngspice's gmin of 1e-15 S across each junction, which the model keeps. At ff_hot each gate leaks 0.32 pA (cta1_leak, schematic), and the random walk that its shot noise drives dominates the band.
 
 .. image:: model_noise.png
 
@@ -311,7 +315,7 @@ The rin bench reads 5.25 uW over its own window (row power).
 Area
 ----
 
-The drawn DTLNA array covers 50,525 um2 (alcove_array.area_um2, from the layout script's GDS). Its 24 sampling units sit in common centroid inside a ring of 32 dummies, and the N path mirrors the P path; the extracted bottom plates are 146.2 fF on the P path and 146.8 fF on the N path. CTA1, the downconverter, the bias, the drivers and the sequencer are not drawn yet, so the macro's total area is not known.
+The drawn DTLNA array covers 50,525 um2 (alcove_array.area_um2, from the layout script's GDS). Its 24 sampling units sit in common centroid inside a ring of 32 dummies, and the N path mirrors the P path. The extracted bottom plates are 146.2 fF on the P path and 146.8 fF on the N path (the extraction of the drawing with C_PC3 of 40 fF in the array notes). CTA1, the downconverter, the bias, the drivers and the sequencer are not drawn yet, so the macro's total area is not known.
 
 .. image:: array_layout.png
 
@@ -333,7 +337,7 @@ Wake-up at tt on transistors with the extracted array (the wake bench in the sam
 Limits not met
 --------------
 
-* **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot the output common mode moved 50 mV in 13 ms and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C a reading longer than about 0.1 s is not supported. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
-* **Input resistance targets.** R_in holds 20 MOhm at the three corners and in the mismatch samples at tt, but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 37.9 MOhm at ff_hot and 54.3 MOhm at tt. The MIM corner still moves the null about 12 nS each way, and R_in at code 1 was 30.5 MOhm with ss devices and passives low (development run). The crossing runs were not repeated on this design.
+* **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot (schematic) the output common mode moved 50 mV in 13 ms and reached 1.29 V after 0.1 s, and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C the output leaves the port table's common-mode range within 0.1 s of the reset. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
+* **Input resistance targets.** R_in holds 20 MOhm at the three corners and in the mismatch samples at tt, but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 37.9 MOhm at ff_hot and 54.3 MOhm at tt. The MIM corner moved the null about 12 nS each way in development runs at code 1 before the series gates were halved, and on this design R_in at code 1 was 30.5 MOhm with ss devices and passives low (development run). The crossing runs were not repeated on this design.
 * **NEF stretch.** 9.5 at tt against 4.
 * **Linearity in the model.** The model's THD leaves out switch charge and capacitor nonlinearity. The transistor row at 1 kHz is the binding figure.

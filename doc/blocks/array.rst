@@ -13,8 +13,8 @@ Precharge
 
 Before each hold the precharge capacitors share their charge with the bottom plates b2 and b3, from the lines PCP and PCN that the downconverter drives to VCM +- (OUTP - OUTN)/8. Only the total charge restored counts, so b1 has no precharge capacitor.
 
-- C_PC3 is one 7.6 um unit (about 120 fF). On the schematic 40 fF put the null between codes 5 and 6, but the drawn array's bottom plates and couplings draw more charge from the pins, and with 40 fF R_in on the extracted array rose only from 9.1 to 20.6 MOhm over the whole bank at tt. With 7.6 um the null sits near code 7 on the extracted array (rin at tt, codes 0 and 15, 35.9 and -35.5 MOhm).
-- C_PC2 is the binary trim bank: units of 1.58, 2.3, 3.31 and 4.75 um (about 6, 12, 24 and 48 fF), each behind an NMOS on its TRIM pin. C_PC2 shares with a bottom plate of about 30 fF, so the step shrinks as the code rises, from about 7 nS of input conductance near code 1 to about 1 nS at code 8 (doc/trim_search.csv).
+- C_PC3 is one 7.6 um unit (about 120 fF). On the schematic 40 fF put the null between codes 5 and 6, but the drawn array's bottom plates and couplings draw more charge from the pins, and with 40 fF R_in on the extracted array rose only from 9.1 to 20.6 MOhm over the whole bank at tt. The 7.6 um unit was sized to put the null near code 7 on the extracted array (rin at tt, codes 0 and 15, 35.9 and -35.5 MOhm). The search with six-cycle sampling then found the sign change between codes 5 and 6, and on the present design it lies between codes 6 and 7 (trim search of 2026-12-21, doc/trim_search.csv).
+- C_PC2 is the binary trim bank: units of 1.58, 2.3, 3.31 and 4.75 um (about 6, 12, 24 and 48 fF), each behind an NMOS on its TRIM pin. C_PC2 shares with a bottom plate of about 30 fF, so the step shrinks as the code rises, from 5 to 8 nS of input conductance near code 1 to 1.5 to 4 nS past code 7 (trim search of 2026-12-21, doc/trim_search.csv).
 
 After each hold, and before the stage samples again, every bottom plate of the stage is put on VCM with its top floating (VA for stage A, VB for stage B). The charge that a bottom plate held in hold then goes to VCM instead of the opposite pin, which cuts the input current that the precharge must cancel. Each bottom plate has its own NMOS of W/L 0.42/0.3 to VCM, which settles a plate in a few ns.
 
@@ -46,7 +46,7 @@ The plan asked for precharge units of at least 8 um a side. An 8 um unit is 133 
 Movement of the null
 --------------------
 
-The first cut (no VCM phase, C_PC3 of 266 fF, 125 fF downconverter units) gave R_in of 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot with code 0, so the null moved by 24 nS of input conductance between tt and ss_cold. We split the corners at code 0 (rin testbench, schematic) and changed one term at a time from tt. Negative changes move toward over-compensation.
+The first cut (no VCM phase, C_PC3 of 266 fF, 125 fF downconverter units) gave R_in of 32.3, 148.6 and 28.9 MOhm at tt, ss_cold and ff_hot with code 0, so the null moved by 24 nS of input conductance between tt and ss_cold. We split the corners at code 0 (development runs of the rin testbench, schematic) and changed one term at a time from tt. Negative changes move toward over-compensation.
 
 .. list-table:: Conductance change at code 0 against tt (first cut, schematic)
    :header-rows: 1
@@ -109,9 +109,9 @@ The repairs, in the order they were tried (rin testbench, schematic):
 - C_PC3 of 40 fF brought the null toward the middle of the bank. At code 2 R_in was 49.6, 534 and 35.8 MOhm at tt, ss_cold and ff_hot, a spread of 26 nS, as large as the first cut's.
 - 500 fF downconverter units cut the move to ss_cold at code 2 from -18.3 nS to -11.8 nS (60.4 MOhm at tt, 211 MOhm at ss_cold).
 
-On the schematic the trim search at tt (codes 1 to 8) found the sign change between codes 5 and 6 and chose code 2, the last with at least 15 nS of input conductance. At that code R_in holds at least 40 MOhm at every corner and crossing we ran, but only just at ff_hot and with res and cap low, and the stretch of 100 MOhm at tt is missed.
+On the schematic the trim search at tt (codes 1 to 8) found the sign change between codes 5 and 6 and chose code 2, the last with at least 15 nS of input conductance. At that code R_in held at least 40 MOhm at every corner and crossing we ran, but only just at ff_hot and with res and cap low, and the stretch of 100 MOhm at tt was missed.
 
-.. list-table:: R_in with code 2 on the schematic (rin testbench, C_PC3 of 40 fF)
+.. list-table:: R_in with code 2 on the schematic (development runs of rin, C_PC3 of 40 fF)
    :header-rows: 1
 
    * - Corner
@@ -142,7 +142,7 @@ On the schematic the trim search at tt (codes 1 to 8) found the sign change betw
      - 124.4
      - 8.0
 
-The MIM corner is now the largest term: about 8 nS each way, against 3 to 4 nS in the first cut, because C_PC3 and the bank are no longer much larger than the bottom plates they share with. A trim that changes the line's gain by a ratio of MIM capacitors, with C_PC3 large again, would take most of it out and is the next step. The extracted bottom plates will move the null again, so the trim search must be rerun on the extracted array.
+The MIM corner was then the largest term: about 8 nS each way, against 3 to 4 nS in the first cut, because C_PC3 and the bank are no longer much larger than the bottom plates they share with. A trim that changes the line's gain by a ratio of MIM capacitors, with C_PC3 large again, would take most of it out. The extracted bottom plates moved the null again, so the trim search now runs on the extracted array (below).
 
 On the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -167,9 +167,9 @@ The figures above are from the schematic with estimated wire loads. The drawn ar
 
 The null moved 26 nS from ss_cold to ff_hot, more than the 25 nS that 40 MOhm on both sides allows, so the 40 MOhm target was met at ss_cold alone and the stretch was missed. The crossing and mismatch runs are of that design.
 
-We split the corners again on the extracted array with code 1 and changed one term at a time from tt (development runs of rin with signoff sim, extracted array, other blocks schematic).
+We split the corners again on the extracted array with code 1 and the series gates of 1 and 2 um, and changed one term at a time from tt (development runs of rin with signoff sim, extracted array, other blocks schematic).
 
-.. list-table:: Conductance change at code 1 against tt (extracted array)
+.. list-table:: Conductance change at code 1 against tt (extracted array, series gates of 1 and 2 um)
    :header-rows: 1
 
    * - Term
@@ -209,9 +209,9 @@ We split the corners again on the extracted array with code 1 and changed one te
      - 139.5 / 30.0
      - -19.1 / +7.0
 
-Two terms set the spread: the MIM corner, about 12 nS each way, and VDDA at 1.62 V, 13 nS toward over-compensation. We found the supply term by moving one block at a time, or one driver group, to a separate 1.8 V supply with VDDA at 1.62 V and VDDD at 1.8 V (development runs of rin, extracted array).
+Two terms set the spread of that design: the MIM corner, about 12 nS each way, and VDDA at 1.62 V, 13 nS toward over-compensation. We found the supply term by moving one block at a time, or one driver group, to a separate 1.8 V supply with VDDA at 1.62 V and VDDD at 1.8 V (development runs of rin, extracted array).
 
-.. list-table:: R_in with VDDA at 1.62 V and one part on 1.8 V (code 1)
+.. list-table:: R_in with VDDA at 1.62 V and one part on 1.8 V (code 1, series gates of 1 and 2 um)
    :header-rows: 1
 
    * - On 1.8 V
@@ -251,7 +251,7 @@ Two terms set the spread: the MIM corner, about 12 nS each way, and VDDA at 1.62
      - 76.3
      - 0
 
-The supply term is the level of DS, the gate drive of the downconverter's series transmission gates. Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens changes with the signal and with VDDA. The downconv testbench, whose cases hold the outputs 0.4 to 0.7 V apart, moved its line by at most 0.7% of full scale between 1.8 and 1.62 V, so the effect shows mainly at the small output differences of the rin testbench. The size of the series gates sets it.
+The supply term is the level of DS, the gate drive of the downconverter's series transmission gates. Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens changes with the signal and with VDDA. The downconv testbench, whose cases hold the outputs 0.4 to 0.7 V apart, moved its line by at most 0.7% of full scale between 1.8 and 1.62 V (development runs), so the effect shows mainly at the small output differences of the rin testbench. The size of the series gates sets it.
 
 .. list-table:: R_in at code 1 against the series gates' size (development runs of rin, extracted array)
    :header-rows: 1
@@ -277,7 +277,7 @@ The supply term is the level of DS, the gate drive of the downconverter's series
      - 43.8 MOhm (22.8 nS)
      - 32.4 MOhm (30.9 nS)
 
-With the half-size gates the null moves 8 nS from ss_cold to ff_hot instead of 26 nS, and the downconv testbench still settles in 0.94 frames at tt and ss_cold. The series gates are now 0.5 and 1 um wide. The trim search on this design (doc/trim_search.csv, make trim) finds the sign change between codes 6 and 7. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C) and mismatch moved it by up to 2 nS more, so the guard is now 16 nS and the search commits code 2.
+With the half-size gates the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs above), and the downconv testbench still settles in 0.94 frames at tt and ss_cold. The series gates are now 0.5 and 1 um wide. The trim search on this design (trim search of 2026-12-21, doc/trim_search.csv, make trim) finds the sign change between codes 6 and 7. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C, a development run that gave 97.1 MOhm), so the guard is 16 nS and the search commits code 2. In the five mismatch samples at tt of the CI run on 1f13f61, mismatch moved the null by up to 2.7 nS more (15.7 nS against 18.4 nS without mismatch), so these two terms together take the whole guard.
 
 .. list-table:: R_in with the committed code 2 (CI run on 1f13f61, extracted array, other blocks schematic)
    :header-rows: 1
@@ -298,7 +298,7 @@ With the half-size gates the null moves 8 nS from ss_cold to ff_hot instead of 2
      - 53.1 to 63.7
      - 15.7 to 18.8
 
-The 40 MOhm target is missed at ff_hot by 2.1 MOhm, and the stretch of 100 MOhm at tt is missed. Code 3 would give about 48 MOhm at ff_hot, but at code 1 the null already sat 13.3 nS toward over-compensation with ff devices and passives high, and code 3 lies 10.7 nS further, so that crossing would sit at the null, where R_in changes sign. The MIM corner term is the one left to take out, with a trim that sets the line's gain by a ratio of MIM capacitors. The crossing and mismatch runs were not repeated on this design.
+The 40 MOhm target is missed at ff_hot by 2.1 MOhm, and the stretch of 100 MOhm at tt is missed. Code 3 would give about 48 MOhm at ff_hot (by the code 2 to 3 step of the trim search at tt), but at code 1 the null already sat 13.3 nS toward over-compensation with ff devices and passives high, and code 3 lies 10.7 nS further, so that crossing would sit at the null, where R_in changes sign. The MIM corner term is the one left to take out, with a trim that sets the line's gain by a ratio of MIM capacitors. The crossing and mismatch runs were not repeated on this design.
 
 .. list-table:: alcove_array ports
    :header-rows: 1
@@ -344,11 +344,11 @@ The lowest ten tracks carry the nets that must not couple unequally into the inp
 
 VCM takes the bottom plates' charge each time VA or VB rises, so it is kept off the inputs like the precharge lines. The VCM switches' drops end on the lower track and cross no other. A single VCM track under the lowest shield left INP one track nearer to it than INN, which gave 1.49 fF against 1.21 fF. The second VCM track above the inputs' upper shield makes the two distances equal, and the two tracks are joined by met2 outside the ring at each end. It costs 0.7 um of channel and 0.2 to 0.3 fF of coupling from each bottom plate to VCM, and the array gain at tt moved by less than 0.01 dB. VA and VB run with the other phase lines under the switch row.
 
-The precharge groups lie below the main array on one shared VSSA bottom plate. Every unit there is single and has no centroid to share with its partner, so the P and N units sit in mirror pairs about the axis: the bank largest innermost, then C_PC3, then a dummy unit of C_PC3's size at each end. The side of C_PC3 is one parameter of the script (PC3), and the strip's height follows the largest unit. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
+The precharge groups lie below the main array on one shared VSSA bottom plate. Every unit there is single and has no centroid to share with its partner, so the P and N units sit in mirror pairs about the axis: the bank largest innermost, then C_PC3, then a dummy unit of C_PC3's size at each end. The side of C_PC3 is one parameter of the script (PC3), and the strip's height follows the largest unit, which is now C_PC3 at 7.6 um. The four precharge lines climb outside the ring to the channel, P on the left and N on the right.
 
-Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. VCM, VA and VB are labelled on the left with the phase lines. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. The bottom-plate reset made the channel 2.8 um taller (two phase lines and two VCM tracks), and the smaller C_PC3 made the precharge strip 3.7 um lower.
+Ports are labelled on met1 at the left and right edges (XN and PCN on the right, the rest on the left), and VSSA on the ring. VCM, VA and VB are labelled on the left with the phase lines. A new switch is one more entry in the script's switch list, and the placer finds it a free place in the row. The bottom-plate reset made the channel 2.8 um taller (two phase lines and two VCM tracks).
 
-The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Run VCM on both sides of the inputs so INP and INN see it alike".
+The figures below are from the netlist that ``signoff run signoff/alcove_array.toml`` extracted (Magic, capacitance only) from the drawing of the commit "Run VCM on both sides of the inputs so INP and INN see it alike", which had C_PC3 of 40 fF. The present drawing differs from it in the side of C_PC3 alone, and its extraction has not been tabled.
 
 .. list-table:: Extracted capacitance to VSSA (fF)
    :header-rows: 1
@@ -445,7 +445,7 @@ The nets that switch inside the valid window couple to the inputs as follows. DP
 
 The precharge couplings come from the crossings of the precharge drops and side routes with the input tracks. In the drawing before, INN lay one track nearer the precharge lines than INP and carried about 50 aF more from pc2p and pc2n. The upper VCM track now lies between them, and INP and INN match within 1 aF. The VCM couplings come mostly from the input drops that cross the lower VCM track and from each input's run beside its VCM track behind a shield. Earlier still, INP had 7.3 fF to pc3p and 7.2 fF to pc3n, and INN 7.2 fF to each of pc2p and pc2n, and XP and XN had 7.1 fF to pc2p and pc2n. Every coupling of a stage's plates to the precharge nets is equal on the P and N paths within 1 aF.
 
-On this drawing the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin --samples 0``, extracted array, other blocks as schematics) gives 9.1 MOhm, a DC gain of 30.47 dB and a valid_ripple of 0.158%. Before the bottom-plate reset, the same bench gave 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. The drawing before that, with the precharge tracks beside the inputs, gave 10.9 MOhm and 0.42%. On that drawing, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
+On that drawing, with C_PC3 of 40 fF and six-cycle sampling, the macro's rin bench at tt with code 0 (``signoff sim signoff/alcove.toml rin --samples 0``, extracted array, other blocks as schematics) gave 9.1 MOhm, a DC gain of 30.47 dB and a valid_ripple of 0.158%. Before the bottom-plate reset, the same bench gave 10.0 MOhm, a DC gain of 30.67 dB and a valid_ripple of 0.084%. The drawing before that, with the precharge tracks beside the inputs, gave 10.9 MOhm and 0.42%. On that drawing, two runs of the same bench on edited copies of the extracted netlist showed where R_in goes: without the bottom plates' capacitance to VSSA it gave 53.3 MOhm, and without the coupling between different nets (each unit's own plates kept) 28.5 MOhm.
 
 Two other channels were run on the same bench. Ordering each stage b1 t1 t2 b2 b3 t3 puts every bottom-plate track beside its own top plate or a plate on its own pin in sampling. It cut t1 to b2 from 8 to 12 fF to 2 to 3 fF and t2 to b3 from 6 to 7 fF to 1 to 3 fF, but t1 to t2 and b2 to b3 grew by as much, and in hold those two lie across C2, which then shares its charge with them. That charge is drawn from the pins in the next sampling phase just as t1 to b2 draws it. The order gave 10.0 MOhm, the same figure, and 0.02 dB less array gain at tt, so it was not kept. An empty pitch at each of the eight places where one capacitor's tracks meet the next cut those couplings by about 40%, but the taller channel added more to the plates' capacitance to VSSA, and R_in fell to 9.1 MOhm. In both cases the charge drawn is set by the total a plate sees outside its own capacitor, not by which neighbour it is.
 
@@ -461,8 +461,8 @@ Magic counts the met4 over met3 overlap inside each unit as wiring, about 46 fF 
    * - tt
      - ss_cold
      - ff_hot
-   * - 16.99
-     - 16.74
-     - 16.98
+   * - 16.81
+     - 16.76
+     - 16.79
 
-These are from the clean-clone CI run on commit e062e36, with C_PC3 of 120 fF. With C_PC3 of 40 fF the drawing gave 16.76, 16.51 and 16.74 dB, and the same bench gave 17.71 dB at tt on its schematic with no wire loads. The drawing before the bottom-plate reset gave 17.17 dB at tt against 17.69 dB on its schematic, so the reset makes the stack more sensitive to the plates' parasitics. With every coupling to VCM, VA and VB taken out of the extracted netlist the bench gives 16.88 dB at tt. The drawn array covers 50,525 um2 with C_PC3 of 120 fF (alcove_array.area_um2 in the same CI run), 49,801 um2 with 40 fF.
+These are from the clean-clone CI run on commit 1f13f61, with C_PC3 of 120 fF and seven-cycle sampling. With six-cycle sampling the CI run on e062e36 gave 16.99, 16.74 and 16.98 dB. With C_PC3 of 40 fF and six-cycle sampling the drawing gave 16.76, 16.51 and 16.74 dB, and the same bench gave 17.71 dB at tt on its schematic with no wire loads. The drawing before the bottom-plate reset gave 17.17 dB at tt against 17.69 dB on its schematic, so the reset makes the stack more sensitive to the plates' parasitics. With every coupling to VCM, VA and VB taken out of the extracted netlist the bench gave 16.88 dB at tt (development run on the drawing with C_PC3 of 40 fF, six-cycle sampling). The drawn array covers 50,525 um2 with C_PC3 of 120 fF (alcove_array.area_um2 in the CI run on 1f13f61), 49,801 um2 with 40 fF.

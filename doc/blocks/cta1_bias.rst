@@ -53,7 +53,7 @@ The bias is a subthreshold beta multiplier (K = 8, 690 kOhm of res_high_po) givi
 - VGN is a long NMOS diode whose Vgs sits about 0.15 V above the CTA1 NMOS input, which places the tail node there;
 - VCP is a long PMOS diode;
 - VTL is an NMOS diode at the CTA1 tail density;
-- VCMR is a long NMOS diode on 1.4 MOhm of res_high_po. Its Vgs falls with temperature while the resistor drop rises, so VCMR stays within 0.83 to 0.86 V over the three corners.
+- VCMR is a long NMOS diode on 1.4 MOhm of res_high_po. Its Vgs falls with temperature while the resistor drop rises, so VCMR stays within 0.826 to 0.858 V over the three corners (bias_start table below).
 
 At 50 nA a gate-level line would need about 20 us to charge the two CTA1 gates that it resets. During reset the VGP and VGN branches therefore run at 20 and 10 times the current. The boost is released through an RC (300 kOhm, 0.3 pF) so that it ends after the CTA1 gate switches have opened.
 
@@ -99,7 +99,7 @@ Two PMOS headers (L = 0.5 um) feed VDDB and VDDC, with their gates on EN_A_B. In
 Results
 -------
 
-The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 1f13f61 (2026-12-21, schematic). The bench wakes the blocks at 1 us and holds RST from EN for 22.5 us, as the sequencer does. The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does, with the stack started at VCM, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
+The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 1f13f61 (2026-12-21, schematic). The bench wakes the blocks at 1 us and holds RST for 22.5 us from there, as the sequencer did before the wake-up was shortened by a frame. The sequencer now holds RST from E1 to E21 (12.5 us). The bench also loads the outputs with the first cut's downconverter string (eight 125 fF units in series, 15.6 fF), where the present string presents 62.5 fF. These figures are therefore of a longer reset and a lighter load than the macro's. The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does (E27), with the stack started at VCM, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
 
 .. list-table:: cta1_loop
    :header-rows: 1
@@ -137,7 +137,7 @@ The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcov
      - 757, 757
      - 1309, 1309
 
-The bias_start figures below are from the same CI run for start_us, and from development runs for the rest.
+The bias_start figures below are from the same CI run for start_us, and from development runs of the first cut for the rest. The bias netlist and the bias_start bench have not changed since.
 
 .. list-table:: bias_start
    :header-rows: 1
@@ -167,16 +167,16 @@ The bias_start figures below are from the same CI run for start_us, and from dev
      - 0.858
      - 0.826
 
-At tt the CTA1 draws 1.86 uA after reset and the bias 0.51 uA. The power-down current of the three blocks, averaged over 10 us of transient with EN_A_B high, is 0.02 nA at ff_hot.
+In the first cut's development runs, with a 2.5 us reset, CTA1 drew 1.86 uA at tt after reset and the bias 0.51 uA, and the power-down current of the three blocks, averaged over 10 us of transient with EN_A_B high, was 0.02 nA at ff_hot. The datasheet gives the present supply currents.
 
 Leakage of the floating nodes
 -----------------------------
 
 After reset GNA, GNB, GPA, GPB and CMS keep their charge for the whole reading. Each gate carries the drain junction of its reset switch, and CMS carries two (XSCM and XSDA, W = 1 um). In the fast model at 85 C a W = 0.5 um drain leaks 0.32 pA to the substrate whatever its Vds.
 
-The cta1_leak testbench wakes and resets CTA1 with its bias, power-down switches and loads as cta1_loop does, with gmin at 1e-15 S. It then holds each floating node and each output at its value after reset and reads the node's leakage from its holding source in an operating point, and the node's capacitance from a 1 kHz sweep with every other node held. The drift is the leakage over that capacitance, extrapolated to 1 s with the node open. The DTLNA stack on each input plate is returned to VCM through 15 MOhm, which stands for its refresh from the pins in every frame (0.67 pF at 100 kHz).
+The cta1_leak testbench wakes and resets CTA1 with its bias, power-down switches and loads as cta1_loop does (RST for 22.5 us, the 15.6 fF string), but closes the DTLNA hold during reset, with gmin at 1e-15 S. It then holds each floating node and each output at its value after reset and reads the node's leakage from its holding source in an operating point, and the node's capacitance from a 1 kHz sweep with every other node held. The drift is the leakage over that capacitance, extrapolated to 1 s with the node open. The DTLNA stack on each input plate is returned to VCM through 15 MOhm, which stands for its refresh from the pins in every frame (0.67 pF at 100 kHz).
 
-.. list-table:: cta1_leak, schematic, one reset switch a gate
+.. list-table:: cta1_leak, schematic, one reset switch a gate (development runs, no CI run recorded)
    :header-rows: 1
 
    * - Node
@@ -207,7 +207,7 @@ The first cut reset each gate through two switches in series. Their inner node h
 Long readings
 ~~~~~~~~~~~~~
 
-The drift above is each node alone, with the others held. To see how the operating point moves as a whole we ran a copy of cta1_leak without its holding sources for 3 s after reset, with gmin at 1e-15 S and a 10 ms differential step of +-10 mV behind the stacks at 14 instants from 2 ms to 3 s to read the gain (development runs with signoff sim at tt and ff_hot, schematic, no mismatch).
+The drift above is each node alone, with the others held. To see how the operating point moves as a whole we ran a copy of cta1_leak without its holding sources for 3 s after its 22.5 us reset, with gmin at 1e-15 S and a 10 ms differential step of +-10 mV behind the stacks at 14 instants from 2 ms to 3 s to read the gain (development runs with signoff sim at tt and ff_hot, schematic, no mismatch).
 
 .. list-table:: Whole-block drift after one reset (development runs, schematic)
    :header-rows: 1
@@ -271,7 +271,7 @@ The leakage carries shot noise, 2qI, which the floating gate integrates. Referre
 
     v^2 = 4 q (I_N + I_P) (1/f_low - 1/f_high) / (49 (2 pi Cin)^2)
 
-over 1 Hz to 1 kHz, so the low band edge dominates. With the leakage above this is 2.0 uV at tt (an upper bound), 1.4 uV at ss_cold and 29 uV at ff_hot (40 uV with the series pair). The dynamic-range budget leaves 3.1 uV after the array's 1.6 uV and CTA1's 2.8 uV, so at ff_hot the dynamic range would be about 54 dB.
+over 1 Hz to 1 kHz, so the low band edge dominates. With the leakage above this is 2.0 uV at tt (an upper bound), 1.4 uV at ss_cold and 29 uV at ff_hot (40 uV with the series pair). The model, which takes each node's transfer to the output from .ac runs, gives 36.5 uV at ff_hot and a dynamic range of 51.6 dB there (CI run on 1f13f61, datasheet noise budget).
 
 Candidates
 ~~~~~~~~~~
@@ -312,7 +312,7 @@ Notes on the numbers:
 - The half-frame reset leaves kT times the gate node's capacitance on each gate, white up to the 100 kHz Nyquist frequency, so 1% of it falls in the band. It answers the noise and the drift, but each hold then recharges Cin from VCM to the plate level through the stack, 8.75 fC a side at +5 mV, and that alone sets R_in near 2.9 MOhm (4.7 MOhm in the development runs below, where the plate reaches only about half of its level).
 - A zero-biased junction still has 4qI_s of noise, so the isolated well does not change the noise. Its well also cannot follow the gate, which ends about 60 mV from its reset level after release at ff_hot, so the junction keeps most of its current.
 
-None of these holds the operating point, the dynamic range and R_in together at ff_hot. Only a reset in every half-frame takes both the leakage's shot noise and the reset noise out of the band, and it fails on R_in alone. With R_in at 28.9 MOhm at ff_hot today, at least 95.5% of the charge that each hold draws for Cin must come from somewhere other than the input for R_in to stay at 20 MOhm or more.
+None of these holds the operating point, the dynamic range and R_in together at ff_hot. Only a reset in every half-frame takes both the leakage's shot noise and the reset noise out of the band, and it fails on R_in alone. With R_in at 28.9 MOhm at ff_hot when this was worked out (first cut, code 0, schematic), at least 95.5% of the charge that each hold draws for Cin must come from somewhere other than the input for R_in to stay at 20 MOhm or more.
 
 Proposed scheme (not built)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -322,10 +322,10 @@ We propose the half-frame reset together with a cancelling capacitor on each inp
 - A new sequencer output, the frame reset, is high in cycles 0 and 8, the middle cycles of the gaps between holds (2 to 6 and 10 to 14). In it each gate goes to its level, OUTP and OUTN are shorted and the reset amplifier drives CMS, with the switches that the wake-up reset uses. The wake-up reset is unchanged.
 - A second output puts the input plates on VCM whenever neither stage holds (cycles 7 to 9 and 15 to 1). It meets the hold switches with the drivers' break-before-make of a few ns instead of an idle cycle, because with Cc in place (below) the plates must never float. This is an exception to the frame rule that an idle cycle separates two phases on one node.
 - Each hold then draws Cin (V_X - VCM) for the input plate, which equals Cf times the output's change. A capacitor Cc = (Cin + C_X) / 4 from the opposite output to each input plate returns it, where C_X is the plate's parasitic (about 15 fF: hold-switch and reset-switch junctions and wiring). For a differential signal the opposite output moves +5 times the plate's own step, so Cc delivers 4 Cc times that step. This is the input-capacitance cancellation that the specification names as later work, brought forward. Cc is about 2.7 units of 47 fF a side by this count.
-- The reset leaves kT times each gate node's capacitance (0.37 pF NMOS, 0.61 pF PMOS at tt), white up to the 100 kHz Nyquist frequency, which gives 2.6 uV at tt and 2.8 uV at ff_hot in band at the input. With the array's 1.6 uV and CTA1's 2.8 uV the total is 4.1 to 4.3 uV, so the dynamic range is 70.4 to 70.7 dB. The leakage's shot noise is reset every 5 us and drops out.
+- The reset leaves kT times each gate node's capacitance (0.37 pF NMOS, 0.61 pF PMOS at tt), white up to the 100 kHz Nyquist frequency, which gives 2.6 uV at tt and 2.8 uV at ff_hot in band at the input. With the array's 1.6 uV and CTA1's 2.8 uV, estimates of that time with no recorded run, the total is 4.1 to 4.3 uV, so the dynamic range is 70.4 to 70.7 dB. The model's budget has since put CTA1 at 2.54 uV at tt and 5.53 uV at ff_hot (CI run on 1f13f61), and 5.53 uV alone exceeds the 4.5 uV that 70 dB allows. The leakage's shot noise is reset every 5 us and drops out.
 - Cc also returns CTA1's output noise to the input plates, while the frame reset samples CTA1's own flicker noise every 5 us and should take most of it out of the band. Neither is worked out yet, and the margin above is about 0.4 dB.
 - While a stack drives a plate, the plate's effective capacitance is the stack's 0.67 pF. A floating plate would have only the cancellation error left, a few fF, so the charge of about 10 fC that a hold switch leaves as it opens (review case S2) throws the plate until its VCM switch closes a few ns later. The output shows that as a spike in the gap.
-- Development runs checked the charge balance on a copy of CTA1 with the frame reset and the plate switches added. Each stack was modelled as 0.67 pF refreshed from its ideal level in the gaps, with +-17.5 mV a side behind it (the plate step for +-5 mV at the input). Without Cc each hold drew 10.7, 11.6 and 9.9 fC for the 35 mV difference at tt, ss_cold and ff_hot, and the plate reached only about half of the stack's level. With Cc of 2.68 units a side the residue was 0.05%, 8.9% (too little Cc) and 3.1% (too much). If the pins supply exactly the plate's charge, that gives R_in above 1 GOhm, 36.6 MOhm and 24.6 MOhm in parallel with today's figures at the three corners. If the series stack draws more from the pins when it samples again, the margin at ff_hot shrinks by that factor, which is not known yet.
+- Development runs checked the charge balance on a copy of CTA1 with the frame reset and the plate switches added. Each stack was modelled as 0.67 pF refreshed from its ideal level in the gaps, with +-17.5 mV a side behind it (the plate step for +-5 mV at the input). Without Cc each hold drew 10.7, 11.6 and 9.9 fC for the 35 mV difference at tt, ss_cold and ff_hot, and the plate reached only about half of the stack's level. With Cc of 2.68 units a side the residue was 0.05%, 8.9% (too little Cc) and 3.1% (too much). If the pins supply exactly the plate's charge, that gives R_in above 1 GOhm, 36.6 MOhm and 24.6 MOhm in parallel with the macro's figures of that time at the three corners. If the series stack draws more from the pins when it samples again, the margin at ff_hot shrinks by that factor, which is not known yet.
 - The output now starts from its reset level in every half-frame, and the plate follows the output through Cc, so the two settle together. In the same runs the time constant was about 1.1 us at tt against 0.5 us without Cc, and at the end of the hold the gain from the stack to the output was 4.71 at tt and 4.22 at ss_cold instead of 5. The downconverter samples earlier still (cycles 3 and 4), when the output was at about 80% of its settled value at tt. CTA1 therefore needs two to three times its bandwidth, or the downconverter's phases must move later in the hold. At three times the current CTA1 would add about 7 uW, which the 12 uW power row cannot take, so the frame timing is the first knob. The output common mode held at 0.885 to 0.889 V over 16 half-frames at every corner.
 - Power: the frame-reset line (about 70 fF at 1.8 V and 200 kHz) and the reset amplifier at 12.5% duty add about 0.12 uW.
 - The output returns to its reset level in cycles 0 and 8, so the output's valid window of review case S2 must be defined first, and every figure read in it.
@@ -335,11 +335,11 @@ Open issues
 -----------
 
 - At ff_hot the PMOS gates drift about 58 mV in 0.1 s with the node open, which changes the input devices' current severalfold within a short reading, and their leakage's shot noise is about 29 uV at the macro's input there (see the leakage section). No scheme is chosen yet.
-- A reset of 2.5 us alone did not settle at ss_cold: the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from EN through the bias wait (22.5 us), which settles at every corner.
+- A reset of 2.5 us alone did not settle at ss_cold, because the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from E1 to E21 (12.5 us), through the bias start-up. Runs of cta1_loop with a 13.75 us reset showed that to be enough (failure notes, Wake of 80.3 us), but the cta1_loop bench in CI still holds RST for 22.5 us.
 - The reset common-mode loop rings at tt during reset, though it has settled by release.
 - The bias draws 0.51 uA at tt, slightly above its 0.5 uA budget.
-- The gate levels come from replicas, so device mismatch appears as a differential output offset after reset. No mismatch run has been made yet.
-- Linearity (HD3 at 1.4 Vpp) and output range have not been simulated.
+- The gate levels come from replicas, so device mismatch appears as a differential output offset after reset. In ten mismatch samples of cta1_loop at tt (make crossings of 2026-12-21, schematic, 22.5 us reset) the differential output after reset ranged from -3.5 to +15.0 mV.
+- CTA1's transfer is fitted over 1.2 times full scale in the model's CTA1 run, and the whole macro's THD at full scale is the row thd_transistors. CTA1's output range beyond full scale has not been simulated.
 
 Device facts
 ------------

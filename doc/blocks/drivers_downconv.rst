@@ -6,7 +6,7 @@ Switch drivers
 
 alcove_drivers turns each sequencer phase into a true and a complementary VDDA-level net with two inverters. The first gives X_B and drives the second, which gives X. Both are long-channel devices, so the edge into each net's load lands near 5 to 20 ns at every corner without a current limiter, and every off device is at least 1.2 um long against leakage. The NMOS are longer than the PMOS to match rise and fall.
 
-The first cut had current-limited output stages (twelve devices a phase, 120 in all). They held the edges tighter but cost a third of the whole macro's device evaluations, and the chain bench ran at 26 us of simulated time a CPU minute. Two inverters a phase, with the smaller downconverter, brought it to about 147 us a CPU minute.
+The first cut had current-limited output stages (twelve devices a phase, 120 in all). They held the edges tighter but cost a third of the whole macro's device evaluations, and the chain bench ran at 26 us of simulated time a CPU minute. Two inverters a phase, with the smaller downconverter, brought it to about 147 us a CPU minute at the time (74 devices in both blocks, 82 now with VA and VB).
 
 .. list-table:: alcove_drivers ports
    :header-rows: 1
@@ -56,9 +56,9 @@ The string alternates the two groups (C1 C5 C2 C6 C3 C7 C4 C8 from OUTP), and ea
 
 The series string fixes only the sum of the eight drops. The split into a P group and an N group leaves their difference, which is the common mode of the two lines, free, so switch charge would add up from frame to frame. Every cap is therefore emptied (top to bottom) in a reset phase DR, two cycles before each series phase (frame cycles 1 and 9). DR is a sequencer output of its own.
 
-The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (NMOS) and 1/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settles inside the two cycles of DS, so the dead band of design review R7 costs no frames (0.94 frames at tt and ss_cold in development runs of the downconv testbench).
+The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (NMOS) and 1/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settles inside the two cycles of DS, so the dead band of design review R7 costs no frames (0.94 frames at tt and ss_cold in development runs of the downconv testbench, and at the three corners in the CI run on 1f13f61).
 
-The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units. On the extracted array the same charge still set most of the null's move to ss_cold, 13 nS with VDDA at 1.62 V alone, because the rin testbench holds the outputs only 175 mV apart. The series gates were then halved: with code 1 the null moved 4.7 nS with VDDA at 1.62 V alone and 0.8 nS from tt to ss_cold, against 13.2 and 19.1 nS with the larger gates (development runs of rin, extracted array; the split is in the array notes).
+The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units (rin on the schematic with C_PC3 of 40 fF). On the extracted array the same charge still set most of the null's move to ss_cold, 13 nS with VDDA at 1.62 V alone, because the rin testbench holds the outputs only 175 mV apart. The series gates were then halved: with code 1 the null moved 4.7 nS with VDDA at 1.62 V alone and 0.8 nS from tt to ss_cold, against 13.2 and 19.1 nS with the larger gates (development runs of rin, extracted array; the split is in the array notes).
 
 The string now takes 63 fF from each CTA1 output when DS closes, four times the first cut's. That charge shows as a step on the outputs at the start of each series phase, which has not been measured with these units. Larger gates were tried: W/L of 3/0.3 and 6/0.3 doubled the line error through their junctions and channel charge. After the parallel phase every plate sits within 0.35 to 0.6 V, so the parallel and reset switches are plain NMOS at L = 0.3 um.
 
@@ -88,4 +88,4 @@ Every plate carries an estimated wire load: each shared bottom pair 13 fF (metal
 
 The downconv testbench drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output) and runs every phase of the frame through alcove_drivers. Each line carries 18 fF of wire and the whole alcove_array, so the precharge group, its refresh switches and the PA and PB phases that take charge off the same capacitors onto the bottom plates are all the real ones. The array's inputs sit at the matching input level through 100 kOhm a side and its outputs see CTA1's input load. The five output cases run at code 0 and again at code 15. frames_1pct counts the frames from the first series phase until the line stays within 1% of full scale of its value at the seventh parallel phase, and line_err_pct compares that value with (OUTP - OUTN)/4, so it includes the charge that the precharge phases take.
 
-With 500 fF units and C_PC3 of 40 fF the lines settle within 0.94 frames at tt, ss_cold and ff_hot, at code 0 and code 15 alike (schematic). The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the same testbench. line_err_pct is 1.5% at tt and ss_cold and 3.3% at ff_hot.
+With 500 fF units, C_PC3 of one unit of about 120 fF and the half-size series gates the lines settle within 0.94 frames at tt, ss_cold and ff_hot (CI run on 1f13f61, reltol 1e-4, extracted array, other blocks schematic). The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the same testbench. With 500 fF units, C_PC3 of 40 fF and the series gates of 1 and 2 um, line_err_pct was 1.5% at tt and ss_cold and 3.3% at ff_hot (run not recorded). It has not been quoted for the present design.
