@@ -42,7 +42,7 @@ XMV3 VCM V b3 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.1218 pd=1
 * sits inside the bank at both MIM corners. C_PC1 is left out: only the total
 * charge counts.
 .subckt alcove_array_precharge VSSA LINE PC2 PC3 DP TRIM0 TRIM1 TRIM2 TRIM3
-XCPC3 PC3 VSSA sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6   $ about 120 fF: null near code 7 at tt on the extracted array
+XCPC3 PC3 VSSA sky130_fd_pr__cap_mim_m3_1 W=7.6 L=7.6   $ about 120 fF: null between codes 6 and 7 at tt on the extracted array
 
 * binary bank on C_PC2, LSB 6 fF
 XCB0 k0 VSSA sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58

@@ -2,11 +2,11 @@
 
 The chosen code is the last whose input conductance at typical is at least
 GUARD_NS. The guard is a conductance rather than a number of codes because the
-bank's step shrinks from about 5 nS near code 1 to about 1 nS past the null,
+bank's step shrinks from 5 to 8 nS near code 1 to 2 to 4 nS past the null,
 while the corners move the whole curve by a conductance. On the extracted
 array with the half-size series gates in the downconverter the curve moves
 furthest toward over-compensation with the passives high (13.3 nS at code 1
-with ff devices, 1.8 V and 27 C), and device mismatch moved it by up to 2 nS
+with ff devices, 1.8 V and 27 C), and device mismatch moved it by up to 2.7 nS
 more, so the guard is 16 nS. With --table-only the code is chosen again from
 the committed table, without simulating.
 """
