@@ -159,10 +159,10 @@ def capacitance_matrix(output, count):
 
 # CTA1
 
-def cta1_sweep(folder):
+def cta1_sweep(folder, start_s):
     wave = read_wrdata(folder / "cta1_sweep.txt", ["vid", "vod"])
     t = wave["time"]
-    start = np.searchsorted(t, 29.9e-6)
+    start = np.searchsorted(t, start_s)
     if start >= len(t) - 100:
         raise BenchError("cta1 sweep: record ends before the sweep")
     x = wave["vid"][start:] - wave["vid"][start]
@@ -238,7 +238,7 @@ def main():
     output = run_ngspice(folder, "cta1", fill("benches/model/cta1.sp", env))
     if "Using SPARSE" not in output or "Using KLU" in output:
         raise BenchError("the CTA1 noise run did not use the sparse solver")
-    cta1 = cta1_sweep(folder)
+    cta1 = cta1_sweep(folder, echoed(output, "sweep_start_s"))
     c_in = echoed(output, "cin_ff") * 1e-15
     supply_tran, supply_op = echoed(output, "cta1_supply_ua"), echoed(output, "op_supply_ua")
     if abs(supply_op / supply_tran - 1) > 0.1:

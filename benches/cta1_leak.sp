@@ -1,17 +1,27 @@
 CTA1 leakage and drift of the floating gates and tail gate after reset
 
 .options gmin=1e-15
+.include $ROOT/benches/wake_edges.inc
 
 * SUPPLY AND CONTROLS
+* EN_A and RST as the sequencer wakes the macro, and the first hold from E27
 VDDA vdda 0 {vdd}
-VENB enbs 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+VENB enbs 0 dc 0 pwl(0 {vdd} {t_power} {vdd} {t_power+t_ramp} 0)
 RENB enbs enb 1k
-VRST rsts 0 dc 0 pwl(0 0 1.01u 0 1.02u {vdd} 23.52u {vdd} 23.53u 0)
+VRST rsts 0 dc 0 pwl(0 0 {t_power} 0 {t_power+t_ramp} {vdd} {t_reset_end} {vdd} {t_reset_end+t_ramp} 0)
 RRST rsts rst 1k
-VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} 1.01u {vdd} 1.02u 0 23.52u 0 23.53u {vdd})
+VRSTB rstbs 0 dc {vdd} pwl(0 {vdd} {t_power} {vdd} {t_power+t_ramp} 0 {t_reset_end} 0 {t_reset_end+t_ramp} {vdd})
 RRSTB rstbs rstb 1k
-VHOLD holds 0 dc {vdd} pwl(0 0 22u 0 22.01u {vdd})
+VHOLD holds 0 dc {vdd} pwl(0 0 {t_hold} 0 {t_hold+t_ramp} {vdd})
 RHOLD holds hold 1k
+VSER sers 0 dc {vdd} pwl(0 0 {t_series} 0 {t_series+t_ramp} {vdd})
+RSER sers ds 1k
+VSERB serbs 0 dc 0 pwl(0 {vdd} {t_series} {vdd} {t_series+t_ramp} 0)
+RSERB serbs dsb 1k
+VPAR pars 0 dc 0 pwl(0 {vdd} {t_parallel_end} {vdd} {t_parallel_end+t_ramp} 0)
+RPAR pars dp 1k
+VCLR clrs 0 dc 0 pwl(0 0 {t_clear} 0 {t_clear+t_ramp} {vdd} {t_clear_end} {vdd} {t_clear_end+t_ramp} 0)
+RCLR clrs dr 1k
 VVCM vcms 0 0.45
 RVCM vcms vcm 100
 
@@ -48,11 +58,25 @@ RDIP inp vcm 1e15
 RDIN inn vcm 1e15
 
 * OUTPUT LOADS
+* The ADC's 1 pF a side, alcove_top's wire loads and the downconverter. The string starts in
+* its parallel phase and stays in series from E20.
 CADCP outp 0 1p
 CADCN outn 0 1p
-CDC outp outn 15.6f
-CSWP outp 0 20f
-CSWN outn 0 20f
+CW_OUTP outp 0 20f
+CW_OUTN outn 0 20f
+XDC vdda 0 vcm outp outn vcm vcm ds dsb dp dr alcove_downconv
+RDT1 xdc.t1 vcm 1e15
+RDT2 xdc.t2 vcm 1e15
+RDT3 xdc.t3 vcm 1e15
+RDT4 xdc.t4 vcm 1e15
+RDT5 xdc.t5 vcm 1e15
+RDT6 xdc.t6 vcm 1e15
+RDT7 xdc.t7 vcm 1e15
+RDT8 xdc.t8 vcm 1e15
+RDM1 xdc.m1 vcm 1e15
+RDM2 xdc.m2 vcm 1e15
+RDM3 xdc.m3 vcm 1e15
+RDM4 xdc.m4 vcm 1e15
 VPRP outp fbp 0
 VPRN outn fbn 0
 
@@ -79,29 +103,29 @@ LHON outn hon 1T
 .save i(vhcms) i(vhna) i(vhnb) i(vhpa) i(vhpb)
 
 .control
-* WAKE AND RESET
-tran 10n 30u 0 0.5u
+* WAKE, RESET AND FIRST HOLD
+tran 10n $&t_hold_end 0 0.5u
 let voc = (v(outp)+v(outn))/2
 let vod = v(outp)-v(outn)
-meas tran ocm find voc at=29.9u
-meas tran od find vod at=29.9u
+meas tran ocm find voc at=$&t_read
+meas tran od find vod at=$&t_read
 let od_mv = 1000*od
 echo "ocm_v = $&ocm"
 echo "od_mv = $&od_mv"
 
 * LEAKAGE AT THE STATE AFTER RESET
-meas tran hcm find v(xdut.cms) at=29.9u
-meas tran hna find v(xdut.gna) at=29.9u
-meas tran hnb find v(xdut.gnb) at=29.9u
-meas tran hpa find v(xdut.gpa) at=29.9u
-meas tran hpb find v(xdut.gpb) at=29.9u
+meas tran hcm find v(xdut.cms) at=$&t_read
+meas tran hna find v(xdut.gna) at=$&t_read
+meas tran hnb find v(xdut.gnb) at=$&t_read
+meas tran hpa find v(xdut.gpa) at=$&t_read
+meas tran hpb find v(xdut.gpb) at=$&t_read
 alter vhcms dc = $&hcm
 alter vhna dc = $&hna
 alter vhnb dc = $&hnb
 alter vhpa dc = $&hpa
 alter vhpb dc = $&hpb
-meas tran hop find v(outp) at=29.9u
-meas tran hon find v(outn) at=29.9u
+meas tran hop find v(outp) at=$&t_read
+meas tran hon find v(outn) at=$&t_read
 alter vhop dc = $&hop
 alter vhon dc = $&hon
 op

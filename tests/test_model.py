@@ -220,7 +220,7 @@ def test_missing_or_garbled_outputs_fail():
     with pytest.raises(BenchError):
         read_spectrum(CASES / "model_spectrum_short.txt")
     with pytest.raises((BenchError, ValueError)):
-        cta1_sweep(CASES / "no_such_folder")
+        cta1_sweep(CASES / "no_such_folder", 20e-6)
 
 
 def test_capacitance_log_is_read_in_full():

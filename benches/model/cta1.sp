@@ -3,19 +3,30 @@ CTA1 for the model: transfer sweep, noise, leakage and input capacitance after r
 * The model fills in the corner's header and cells, and the project root.
 .include "@HEADER@"
 .include "@NETLIST@"
+.include "@ROOT@/benches/wake_edges.inc"
 .options sparse
 
 * SUPPLY AND CONTROLS
-* EN_A, then RST for 22.5 us, as the sequencer gives them at wake-up
+* EN_A and RST as the sequencer wakes the macro, and the first hold from E27
 VDDA vdda 0 {vdd}
-VENB enb_s 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+VENB enb_s 0 dc 0 pwl(0 {vdd} {t_power} {vdd} {t_power+t_ramp} 0)
 RENB enb_s enb 1k
-VRST rst_s 0 dc 0 pwl(0 0 1.01u 0 1.02u {vdd} 23.52u {vdd} 23.53u 0)
+VRST rst_s 0 dc 0 pwl(0 0 {t_power} 0 {t_power+t_ramp} {vdd} {t_reset_end} {vdd} {t_reset_end+t_ramp} 0)
 RRST rst_s rst 1k
-VRSTB rstb_s 0 dc {vdd} pwl(0 {vdd} 1.01u {vdd} 1.02u 0 23.52u 0 23.53u {vdd})
+VRSTB rstb_s 0 dc {vdd} pwl(0 {vdd} {t_power} {vdd} {t_power+t_ramp} 0 {t_reset_end} 0 {t_reset_end+t_ramp} {vdd})
 RRSTB rstb_s rstb 1k
-VHOLD hold_s 0 dc {vdd} pwl(0 0 22u 0 22.01u {vdd})
+VHOLD hold_s 0 dc {vdd} pwl(0 0 {t_hold} 0 {t_hold+t_ramp} {vdd})
 RHOLD hold_s hold 1k
+VSA sa_s 0 dc 0 pwl(0 {vdd} {t_sample_end} {vdd} {t_sample_end+t_ramp} 0)
+RSA sa_s sa 1k
+VSER ds_s 0 dc {vdd} pwl(0 0 {t_series} 0 {t_series+t_ramp} {vdd})
+RSER ds_s ds 1k
+VSERB dsb_s 0 dc 0 pwl(0 {vdd} {t_series} {vdd} {t_series+t_ramp} 0)
+RSERB dsb_s dsb 1k
+VPAR dp_s 0 dc 0 pwl(0 {vdd} {t_parallel_end} {vdd} {t_parallel_end+t_ramp} 0)
+RPAR dp_s dp 1k
+VCLR dr_s 0 dc 0 pwl(0 0 {t_clear} 0 {t_clear+t_ramp} {vdd} {t_clear_end} {vdd} {t_clear_end+t_ramp} 0)
+RCLR dr_s dr 1k
 VVCM vcm_s 0 0.45
 RVCM vcm_s vcm 100
 
@@ -26,8 +37,12 @@ XDUT vddc 0 inp inn outp outn outp outn vcm rst rstb vgp vgn vcp vtl vcmr alcove
 
 * DTLNA OUTPUT
 * A held stage: three 2 pF units in series behind its hold switch, from a
-* differential source around VCM. The sweep is a slow triangle after reset.
-VSWEEP sweep 0 dc 0 ac 1 pwl(0 0 30u 0 70u 0.5 150u -0.5 190u 0)
+* differential source around VCM. Its top plate samples VCM until the middle of
+* E24, as stage A does through the wake-up. The sweep is a slow triangle from
+* E32, where the first hold would open. Here it stays closed.
+.param t_sweep = {t_hold_end}
+.csparam t_stop = {t_sweep + 160u}
+VSWEEP sweep 0 dc 0 ac 1 pwl(0 0 {t_sweep} 0 {t_sweep+40u} 0.5 {t_sweep+120u} -0.5 {t_sweep+160u} 0)
 EDTP dtp_s vcm_ref sweep 0 0.5
 EDTN dtn_s vcm_ref sweep 0 -0.5
 VREF vcm_ref 0 0.45
@@ -35,20 +50,25 @@ XSP1 dtp_s sp1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XSP2 sp1 sp2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XSP3 sp2 dtp sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XHP inp hold dtp 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSAP dtp sa vcm 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN1 dtn_s sn1 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XSN2 sn1 sn2 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XSN3 sn2 dtn sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 XHN inn hold dtn 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSAN dtn sa vcm 0 sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CBPP1 sp1 0 25f ; bottom plates, as extracted
 CBPP2 sp2 0 25f
 CBPN1 sn1 0 25f
 CBPN2 sn2 0 25f
 
 * OUTPUT LOADS
-* the ADC's 1 pF a side, and the downconverter in its series phase
+* The ADC's 1 pF a side, alcove_top's wire loads and the downconverter. The
+* string starts in its parallel phase and stays in series from E20.
 CADCP outp 0 1p
 CADCN outn 0 1p
-XDC vdda 0 vcm outp outn vcm vcm vdda 0 0 0 alcove_downconv
+CW_OUTP outp 0 20f
+CW_OUTN outn 0 20f
+XDC vdda 0 vcm outp outn vcm vcm ds dsb dp dr alcove_downconv
 
 * HOLDS
 * Inductors of 1 TH tie each floating node of CTA1 to a source. They carry
@@ -112,25 +132,26 @@ set num_threads=1
 * WAKE, RESET AND SWEEP
 * A 1 ns first step: with 10 ns the run stopped at its first steps or at the reset
 * release at tt and ss_cold once Cf was halved in a copy of CTA1.
-tran 1n 190u 0 50n
+tran 1n $&t_stop 0 50n
 let vid = v(inp)-v(inn)
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 wrdata cta1_sweep.txt vid vod
-meas tran ocm find voc at=29.9u
-meas tran idd avg i(vdda) from=25u to=29.9u
+meas tran ocm find voc at=$&t_read
+meas tran idd avg i(vdda) from=$&t_window to=$&t_read
 let idd_ua = -1e6*idd
+echo "sweep_start_s = $&t_read"
 echo "ocm_v = $&ocm"
 echo "cta1_supply_ua = $&idd_ua"
 
 * STATE AFTER RESET
-meas tran hna find v(xdut.gna) at=29.9u
-meas tran hnb find v(xdut.gnb) at=29.9u
-meas tran hpa find v(xdut.gpa) at=29.9u
-meas tran hpb find v(xdut.gpb) at=29.9u
-meas tran hcm find v(xdut.cms) at=29.9u
-meas tran hop find v(outp) at=29.9u
-meas tran hon find v(outn) at=29.9u
+meas tran hna find v(xdut.gna) at=$&t_read
+meas tran hnb find v(xdut.gnb) at=$&t_read
+meas tran hpa find v(xdut.gpa) at=$&t_read
+meas tran hpb find v(xdut.gpb) at=$&t_read
+meas tran hcm find v(xdut.cms) at=$&t_read
+meas tran hop find v(outp) at=$&t_read
+meas tran hon find v(outn) at=$&t_read
 alter vhna dc = $&hna
 alter vhnb dc = $&hnb
 alter vhpa dc = $&hpa
