@@ -20,8 +20,8 @@ XCSU VSU VSSA sky130_fd_pr__cap_mim_m3_1 W=7 L=7 ; holds VSU low against gate co
 
 * RESET BOOST
 * The PMOS and NMOS gate levels run at 20 and 10 times the current during reset. At 50 nA a line takes about 20 us
-* to charge the two CTA1 gates it resets, against 2.5 us of reset. The boost ends about 0.1 us after
-* RST falls, so the lines are quiet while the CTA1 gate switches open.
+* to charge the two CTA1 gates it resets, against the sequencer's 12.5 us of reset (E1 to E21). The boost ends
+* about 0.1 us after RST falls, so the lines are quiet while the CTA1 gate switches open.
 XRD RST RSTD VSSA sky130_fd_pr__res_high_po W=0.35 L=340 ; 300 kOhm
 XCD RSTD VSSA sky130_fd_pr__cap_mim_m3_1 W=12 L=12 ; 0.3 pF
 
