@@ -152,3 +152,58 @@ The scheme in the CTA1 notes (a gate reset in cycles 0 and 8, input plates on VC
      - medium
      - Not built.
      - no run
+
+Review of the drawn array, the model and the flow
+-------------------------------------------------
+
+The landed design with the drawn array, the model, the sequencer's testbench and its flow was read again as netlists, testbenches and documents, its clean-clone CI was rerun, and one more reader looked for faults between the blocks. Short runs checked the trim code at six crossings and CTA1's drift with unequal leakage on its two sides. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Nothing states how long a reading may last. At ff_hot the output common mode leaves the port table's range about 27 ms into a reading, and 32 fA of extra leakage on each of one side's gates (10% of a gate's) moves the differential output by 1% of the full-scale output in about 9.5 ms.
+     - high
+     - Open. The reading length is to be defined and measured at every corner with mismatch and unequal leakage, and the output common mode held for a reading of any length. Until then the datasheet gives the drift runs that exist (CTA1 notes, Long readings).
+     - signoff/pending rows reading_length and cta1_gate_drift
+   * - T2
+     - With code 2, ff devices, passives high, 1.62 V and -40 C, R_in is about +1 GOhm (1 nS), within the mismatch spread of a sign change. The crossings had no case that joins low supply with passives high.
+     - high
+     - Open. The crossings that join low supply with passives high, and ss devices with passives low at -40 C, are to be added, and the guard taken from the worst of them plus the mismatch spread.
+     - signoff/pending rows trim_crossings and crossings_rerun
+   * - T3
+     - CTA1's block testbenches and the model's CTA1 run held RST for 22.5 us, two of them closed the hold before the release, and two loaded the outputs with 15.6 fF for the downconverter, where the sequencer holds RST from E1 to E21 (12.5 us), closes the first hold at E27 and the 500 fF units present about 62.5 fF.
+     - medium
+     - cta1_loop, cta1_leak and the model's CTA1 run take their edges from one include (benches/wake_edges.inc) and load CTA1 with the ADC's 1 pF, the top level's wire loads and the real downconverter, whose string runs its parallel, clear and series phases as at wake-up. The stack samples VCM until the middle of E24, as stage A does. cta1_loop reads the lower margin of the string in series and in parallel. Every row held: @T3_FIGURES@.
+     - tests/test_wake_edges.py (the decks' edges against the RTL run in Icarus); cta1_loop and the model at every corner; cta1_leak with signoff sim at every corner
+   * - T4
+     - The downconv testbench centred the string at 0.80 V, while the woken macro's output common mode is 0.83 to 0.87 V, where the series gates are weakest at ss_cold.
+     - medium
+     - @T4_FIX@
+     - @T4_COVER@
+   * - T5
+     - CI took 46.6 minutes and 258 CPU minutes on 8 cores, beyond what a 2-core machine ends in 120 minutes.
+     - high
+     - @T5_FIX@
+     - README, Simulation cost
+   * - T6
+     - CTA1's in-band and folded noise is 2.54 uV at tt and 5.53 uV at ff_hot, so the dynamic range there would miss 70 dB even without the gates' leakage.
+     - medium
+     - Open. With the real wake-up and loads the model reads 4.90 uV at ff_hot (the drop is below 10 Hz), still above the 4.5 uV that 70 dB allows for the whole budget. Band-limiting CTA1 to what the hold needs, or holding its current over temperature, is not built.
+     - model at every corner (noise_cta1_uvrms); signoff/pending row cta1_noise_ff_hot
+   * - T7
+     - Stale figures: code 1 named as committed, a 25 nS guard, a 22.5 us reset, C_PC3 of 40 fF, 2 nS of mismatch, and an output common mode of 0.84 to 0.95 V that the macro does not have at every corner.
+     - low
+     - @T7_FIX@
+     - README, the datasheet and the notes, against the CI run named in each
+   * - T8
+     - The model used numpy alone, with hand-written trapezoids, normal equations, a union-find and an FFT of its own.
+     - low
+     - The model and its measurement code use scipy: connected_components for the switch groups, scipy.linalg for the charge solves and the least-squares fits, scipy.integrate for the noise integrals and frame charges, scipy.fft for the spectra. The figures are unchanged to 1e-10.
+     - tests/test_model.py and tests/test_measure.py; the model at every corner
