@@ -16,13 +16,15 @@ from pathlib import Path
 MACRO = "tools/crossings.toml"
 ARRAY = "tools/crossings_array.toml"
 CROSSINGS = ["ss_low_cold", "ff_low_hot", "ss_low_hot", "ss_passives_low", "ff_passives_high"]
+DOWNCONV = ["downconv_" + case for case in ("wide_p", "wide_n", "1v0_p", "1v0_n", "zero", "cm081_p",
+                                            "cm081_n", "cm087_p", "cm087_n", "cm095_p", "cm095_n")]
 
 # figures kept for the table, by bench
 FIGURES = {
     "array": ["gain_db"],
     "cta1_loop": ["pm_deg", "cm_pm_deg", "gain", "ocm_v", "rst_step_mv", "share_mn", "share_mp"],
     "bias_start": ["start_us", "ibias_na"],
-    "downconv": ["frames_1pct", "line_err_pct", "line_cm_mv"],
+    **{bench: ["frames_1pct", "line_err_pct", "line_err_rel_pct", "line_cm_mv"] for bench in DOWNCONV},
     "drivers": ["ileak_na", "rise_ns_max", "fall_ns_max"],
     "pdown": ["ipd_na"],
     "rin": ["rin_mohm", "dc_gain_db", "power_uw", "ripple_pct"],
@@ -37,7 +39,7 @@ def jobs():
     found = []
     for corner in CROSSINGS:
         found.append((ARRAY, "array", corner, 0))
-        for bench in ("cta1_loop", "bias_start", "downconv", "drivers", "pdown", "rin", "wake"):
+        for bench in ["cta1_loop", "bias_start", *DOWNCONV, "drivers", "pdown", "rin", "wake"]:
             found.append((MACRO, bench, corner, 0))
     found += [(MACRO, "rin", "ss_cold", 5), (MACRO, "rin", "ff_hot", 5), (MACRO, "cta1_loop", "tt", 10)]
     return found
