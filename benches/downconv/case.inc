@@ -124,8 +124,8 @@ foreach code 0 15
   end
 
   * Without a maximum step ngspice holds every step to the 2 ns print step,
-  * though nothing moves between the phase edges. At 200 ns the line at
-  * ss_cold came out 0.05 mV off a run at reltol 1e-5, at 100 ns 0.03 mV.
+  * though nothing moves between the phase edges. At 100 ns the settled line
+  * stays within 0.08 mV of a run with 2 ns steps at reltol 1e-5.
   tran 2n 36u 0 100n
 
   let fs = 0.175
