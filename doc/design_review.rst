@@ -180,17 +180,17 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T3
      - CTA1's block testbenches and the model's CTA1 run held RST for 22.5 us, two of them closed the hold before the release, and two loaded the outputs with 15.6 fF for the downconverter, where the sequencer holds RST from E1 to E21 (12.5 us), closes the first hold at E27 and the 500 fF units present about 62.5 fF.
      - medium
-     - cta1_loop, cta1_leak and the model's CTA1 run take their edges from one include (benches/wake_edges.inc) and load CTA1 with the ADC's 1 pF, the top level's wire loads and the real downconverter, whose string runs its parallel, clear and series phases as at wake-up. The stack samples VCM until the middle of E24, as stage A does. cta1_loop reads the lower margin of the string in series and in parallel. Every row held: @T3_FIGURES@.
+     - cta1_loop, cta1_leak and the model's CTA1 run take their edges from one include (benches/wake_edges.inc) and load CTA1 with the ADC's 1 pF, the top level's wire loads and the real downconverter, whose string runs its parallel, clear and series phases as at wake-up. The stack samples VCM until the middle of E24, as stage A does. cta1_loop reads the lower margin of the string in series and in parallel. Every row that was met still is, and the figures moved little: phase margins 88.4, 88.2 and 88.6 deg, common-mode margins 85.3, 85.2 and 85.5 deg, input devices at 1042, 769 and 1315 nA, and the model's dynamic range 71.8, 73.6 and 51.7 dB at tt, ss_cold and ff_hot (development runs with signoff sim, schematic).
      - tests/test_wake_edges.py (the decks' edges against the RTL run in Icarus); cta1_loop and the model at every corner; cta1_leak with signoff sim at every corner
    * - T4
      - The downconv testbench centred the string at 0.80 V, while the woken macro's output common mode is 0.83 to 0.87 V, where the series gates are weakest at ss_cold.
      - medium
-     - @T4_FIX@
-     - @T4_COVER@
+     - The testbench runs one output case a deck, each with its own drivers, downconverter, array and VCM source (the old deck's five cases shared one VCM source behind 1 kOhm, which raised every line by 0.1 to 0.2 mV). Six cases run at 0.81, 0.87 and 0.95 V common mode with +-87.5 mV on each output, at every corner, and a row holds their settled line within 10% of (OUTP - OUTN)/4. At 0.95 V and ss_cold both devices of every series gate are below threshold, the string ends DS 6.2% short and the line misses by 0.06%: not mended yet (signoff/pending).
+     - downconv_* at every corner, rows downconv_settle_* (at most 2 frames) and downconv_line_* (at most 10%)
    * - T5
      - CI took 46.6 minutes and 258 CPU minutes on 8 cores, beyond what a 2-core machine ends in 120 minutes.
      - high
-     - @T5_FIX@
+     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step (see README, Simulation cost, for what was tried and left out because it moved a figure).
      - README, Simulation cost
    * - T6
      - CTA1's in-band and folded noise is 2.54 uV at tt and 5.53 uV at ff_hot, so the dynamic range there would miss 70 dB even without the gates' leakage.
@@ -200,7 +200,7 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T7
      - Stale figures: code 1 named as committed, a 25 nS guard, a 22.5 us reset, C_PC3 of 40 fF, 2 nS of mismatch, and an output common mode of 0.84 to 0.95 V that the macro does not have at every corner.
      - low
-     - @T7_FIX@
+     - README, the datasheet, the failure notes and the block notes give the committed code, guard and null, the sequencer's reset, C_PC3 and the mismatch spread of the committed design, each figure with the run that made it. The rin testbench reads the output common mode at every valid window, and the port table gives its range over the corners.
      - README, the datasheet and the notes, against the CI run named in each
    * - T8
      - The model used numpy alone, with hand-written trapezoids, normal equations, a union-find and an FFT of its own.
