@@ -11,7 +11,7 @@ alcove-frontend is a SKY130 hard-macro front end for a sensor-node MCU. It ampli
                  precharge (TRIM3..0) ◄── 8:1 downconverter ◄── OUTP, OUTN
    CLK, EN ──► sequencer ──► switch drivers        bias, power-down switches
 
-Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 1f13f61 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 2 (circuits/trim_code.inc).
+Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 80e8354 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 2 (circuits/trim_code.inc).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -57,7 +57,7 @@ Ports
      - Input common mode, and the reference of the precharge lines, the bottom-plate reset and CTA1's input plates
    * - OUTP, OUTN
      - out
-     - common mode 0.84 to 0.95 V (not met at every corner, see below), +-0.35 V
+     - common mode 0.82 to 0.87 V, +-0.35 V
      - CTA1 outputs for 1 pF each, valid in the window below
    * - CLK
      - in
@@ -84,7 +84,7 @@ Ports
      - 1.62 to 1.98 V, within 0.1 V of VDDA
      - Sequencer
 
-The output common-mode range above is not met at every corner. cta1_loop read 0.835 V after reset at ff_hot (CI run on 1f13f61, schematic), a review run of the woken macro at tt read 0.83 to 0.84 V at the valid windows with the inputs at VCM (review case T7), and at ff_hot the common mode passes 0.95 V within a reading (see Reading). No run yet gives the range of the woken macro at every corner.
+The output common mode is read by the rin testbench at every valid window after the wake-up, with +-5 mV at the input: 0.838 to 0.839 V at tt, 0.862 to 0.864 V at ss_cold and 0.825 to 0.826 V at ff_hot, and 0.824 to 0.859 V over the five mismatch samples at tt (extracted array). Over a long reading it drifts upward, fastest at ff_hot (see Reading).
 
 Using it
 --------
@@ -120,7 +120,7 @@ Electrical characteristics
      - extracted array
    * - DC gain of the woken macro, +-5 mV, code 2
      - 29 to 32
-     - 30.73
+     - 30.74
      - 30.74
      - 30.69
      - dB
@@ -128,13 +128,13 @@ Electrical characteristics
    * - Input resistance, code 2
      - at least 20
      - 54.3
-     - 58.3
+     - 58.2
      - 37.9
      - MOhm
      - extracted array
    * - Input resistance, five mismatch samples at tt
      - at least 20
-     - 53.1 to 63.7
+     - 53.1 to 63.6
      -
      -
      - MOhm
@@ -149,8 +149,8 @@ Electrical characteristics
    * - Output error at the first valid window after READY
      - at most 1
      - 0.22
-     - 0.39
-     - 0.27
+     - 0.28
+     - 0.29
      - %
      - extracted array
    * - Output departure over the valid window
@@ -169,42 +169,42 @@ Electrical characteristics
      - extracted array
    * - THD, 200 Hz 40 mVpp
      - at most -50
-     - -80.2
-     - -77.5
-     - -80.4
+     - -80.1
+     - -76.4
+     - -79.4
      - dBc
      - model
    * - Dynamic range, 1 Hz to 1 kHz, 40 mVpp full scale, source noise excluded (estimate)
      - at least 70
      - 71.8
      - 73.6
-     - 51.6 (missed)
+     - 51.7 (out of reach)
      - dB
      - model
    * - Input-referred noise, 1 Hz to 1 kHz (estimate)
      -
      - 3.64
      - 2.94
-     - 37.0
+     - 36.9
      - uVrms
      - model
    * - NEF with the pi/2 factor and the whole VDDA current (estimate, stretch)
      - at most 4
      - 9.5
      - 8.5
-     - 91.2
+     - 91.0
      -
      - model
    * - Model against transistors on untrimmed DC gain
      - at most 0.3
      - 0.003
-     - 0.038
-     - 0.032
+     - 0.036
+     - 0.034
      - dB
      - model and extracted array
    * - Active VDDA power
      - at most 12
-     - 5.25
+     - 5.23
      -
      -
      - uW
@@ -219,8 +219,8 @@ Electrical characteristics
    * - CTA1 differential and common-mode phase margin
      - at least 60 and 45
      - 88.4, 85.3
-     - 88.2, 85.1
-     - 88.6, 85.4
+     - 88.2, 85.2
+     - 88.6, 85.5
      - deg
      - schematic
    * - Bias start-up, EN to reference within 5%
@@ -230,12 +230,26 @@ Electrical characteristics
      - 7.5
      - us
      - schematic
-   * - Precharge lines within 1%
+   * - Precharge lines within 1%, worst of 11 output cases
      - at most 2
      - 0.94
      - 0.94
      - 0.94
      - frames
+     - extracted array
+   * - Settled precharge line short of (OUTP - OUTN)/4, outputs at 0.81 and 0.87 V common mode +-87.5 mV
+     - at most 10 (project)
+     - 5.03
+     - 7.58
+     - 6.44
+     - %
+     - extracted array
+   * - The same at 0.95 V common mode
+     - at most 10 (project)
+     - 2.54
+     - 10.06 (missed)
+     - 5.81
+     - %
      - extracted array
    * - Sequencer worst setup or hold slack, slow and fast Liberty, 5% derate
      - at least 0
@@ -247,7 +261,7 @@ Electrical characteristics
 
 The sequencer's self-checking testbench and its reset test in Icarus report no failure and no unknown output, and its detailed routing has no violation (same run).
 
-Note that in the CI run on 1f13f61 the cta1_loop bench and the model's CTA1 run held RST for 22.5 us, where the sequencer holds it for 12.5 us (E1 to E21), and that cta1_loop loaded the outputs with the first cut's 15.6 fF downconverter string, where the present string presents 62.5 fF. The phase margins, the CTA1 and bias currents under Power and the model's CTA1 terms are therefore of that reset and load.
+cta1_loop and the model's CTA1 run follow the sequencer's wake-up (RST from E1 to E21, the first hold at E27) and load CTA1 with the ADC, the top level's wire and the real downconverter. cta1_loop reads the lower phase margin of the downconverter's string in series and in parallel.
 
 Noise budget
 ------------
@@ -272,7 +286,7 @@ The noise is an estimate. ngspice has no periodic noise analysis, so the model a
    * - CTA1, in band and folded
      - 2.54
      - 2.34
-     - 5.53
+     - 4.90
    * - Gate leakage shot noise
      - 2.05
      - 1.20
@@ -280,7 +294,7 @@ The noise is an estimate. ngspice has no periodic noise analysis, so the model a
    * - Total
      - 3.64
      - 2.94
-     - 37.0
+     - 36.9
 
 The leakage term at tt and ss_cold is mostly ngspice's gmin of 1e-15 S across each junction, which the model keeps. At ff_hot each gate leaks 0.32 pA (cta1_leak, schematic), and the random walk that its shot noise drives dominates the band.
 
@@ -289,7 +303,7 @@ The leakage term at tt and ss_cold is mostly ngspice's gmin of 1e-15 S across ea
 Power
 -----
 
-At tt (1.8 V, 27 C) the macro draws 2.90 uA from VDDA (model's transistor run, two frames after wake-up). CTA1 and the bias draw 2.62 uA together (model's CTA1 run after reset, and cta1_loop), of which CTA1's tail carries 2.10 uA (cta1_loop). The rest is the switch drivers, the downconverter and the switched capacitance.
+At tt (1.8 V, 27 C) the macro draws 2.90 uA from VDDA (model's transistor run, two frames after wake-up). CTA1 and the bias draw 2.60 uA together (cta1_loop after reset, 2.57 uA in the model's CTA1 run), of which CTA1's tail carries 2.08 uA (cta1_loop). The rest is the switch drivers, the downconverter and the switched capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -298,19 +312,19 @@ At tt (1.8 V, 27 C) the macro draws 2.90 uA from VDDA (model's transistor run, t
      - Current (uA)
      - Power (uW)
    * - CTA1
-     - 2.10
-     - 3.78
+     - 2.08
+     - 3.75
    * - Bias
      - 0.52
      - 0.93
    * - Switch drivers, downconverter and switched capacitance
-     - 0.28
-     - 0.50
+     - 0.30
+     - 0.54
    * - Whole macro
      - 2.90
      - 5.22
 
-The rin bench reads 5.25 uW over its own window (row power).
+The rin bench reads 5.23 uW over its own window (row power).
 
 Area
 ----
@@ -337,7 +351,8 @@ Wake-up at tt on transistors with the extracted array (the wake bench in the sam
 Limits not met
 --------------
 
-* **Dynamic range at ff_hot, 51.6 dB against 70 dB.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot (schematic) the output common mode moved 50 mV in 13 ms and reached 1.29 V after 0.1 s, and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C the output leaves the port table's common-mode range within 0.1 s of the reset. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best.
+* **Dynamic range at ff_hot, 51.7 dB against 70 dB, carried as out of reach.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot (schematic) the output common mode moved 50 mV in 13 ms and reached 1.29 V after 0.1 s, and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C the output leaves the port table's common-mode range within 0.1 s of the reset. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best. CTA1's own in-band and folded noise at ff_hot, 4.90 uVrms, is also above the 4.5 uVrms that 70 dB allows for the whole budget.
 * **Input resistance targets.** R_in holds 20 MOhm at the three corners and in the mismatch samples at tt, but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 37.9 MOhm at ff_hot and 54.3 MOhm at tt. The MIM corner moved the null about 12 nS each way in development runs at code 1 before the series gates were halved, and on this design R_in at code 1 was 30.5 MOhm with ss devices and passives low (development run). The crossing runs were not repeated on this design.
+* **Precharge line at 0.95 V common mode at ss_cold, 10.06% short against 10%.** At 1.62 V and -40 C both devices of the downconverter's series gates are below threshold with the string near 0.95 V, so it ends each series phase 6.2% short. The woken macro's outputs sit at 0.82 to 0.87 V, where the line is at most 7.6% short.
 * **NEF stretch.** 9.5 at tt against 4.
 * **Linearity in the model.** The model's THD leaves out switch charge and capacitor nonlinearity. The transistor row at 1 kHz is the binding figure.

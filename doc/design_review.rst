@@ -15,8 +15,8 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R1
      - At tt and +-5 mV with C_BP = 40 fF, a bottom plate preset to its hold voltage returns its charge to the opposite pin when sampling resumes, so exact precharge leaves R_in at 1/(12 C_BP f_s) = 21 MOhm and the null of input current lies near 1.3 times the exact charge.
      - high
-     - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code whose input conductance at typical is at least a guard, now 25 nS, the null's movement to ss_cold on the extracted array with margin. Since the second review the bottom plates go to VCM before sampling and C_PC3 is one 120 fF unit (see S7).
-     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 7 and 8, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt); the model's pytest cases (exact precharge of every bottom plate with C_BP = 40 fF gives 20.8 MOhm in the charge network and in closed form, and no parasitics gives no input current)
+     - R_in is budgeted by a per-pin charge balance. The bank holds the null at both MIM corners: C_PC3 is a large fixed capacitor whose charge hardly moves with the MIM corner, and the binary bank sits on C_PC2 (see the array notes). The trim search picks the last code whose input conductance at typical is at least a guard, now 16 nS, the null's largest movement toward over-compensation on the extracted array (13.3 nS with ff devices and passives high) plus the 2.7 nS of the mismatch samples. Since the second review the bottom plates go to VCM before sampling and C_PC3 is one 120 fF unit (see S7).
+     - trim search at tt (``make trim``, doc/trim_search.csv: the sign changes between codes 6 and 7, inside the bank); rin at tt, ss_cold and ff_hot with the committed code; rin_mismatch (5 samples at tt); the model's pytest cases (exact precharge of every bottom plate with C_BP = 40 fF gives 20.8 MOhm in the charge network and in closed form, and no parasitics gives no input current)
    * - R2
      - +5 mV through 100 kOhm a side at tt: with Cin = 1 pF each hand-over moved CTA1's input 40% of the way and 1% was reached 124 us after EN (151 to 171 us after a reading at -20 mV).
      - high
@@ -25,7 +25,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
    * - R3
      - A 0.25 ms rin run left 2 to 7 fC a frame of settling in its windows against 1 to 5 fC of signal, so 90 MOhm read as 12 to 22 MOhm.
      - high
-     - Each polarity settles before a 2-frame window (16 frames after the step) and the bench fails when the last two frame charges of a window differ by more than 0.1 fC.
+     - Each polarity settles before a 2-frame window (13 frames after the step in the 300 us run, 16 in the 390 us run before it) and the bench fails when the last two frame charges of a window differ by more than 0.1 fC.
      - rin_check at ss_cold (the only corner it runs at): the rin windows, time step and tolerances on a known 50 MOhm across the input (row 45 to 55 MOhm); rin raises on an unsettled window; pytest cases of a known current plus a decaying transient. The check with the window moved by 3 frames has not been run.
    * - R4
      - M = 4 gave precharge lines of +-175 mV, and with the typical code at cap high R_in turned negative.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - pfet_01v8 |Vth| of 1.15 V and nfet_01v8 Vth of 0.65 V at ss_cold do not fit on one gate node at 1.62 V, so a shared gate reset to 0.8 V leaves the PMOS far below threshold.
      - high
      - Split-gate current-reuse inverter with each gate driven through its own half of Cin and Cf and reset to its own replica level; one diode a branch in the bias.
-     - cta1_loop at ss_cold, which prints each input device's current against its 1 uA share (775 nA each, from the sequencer's 22.5 us reset); chain and rin at ss_cold
+     - cta1_loop at ss_cold, which prints each input device's current against its 1 uA share (769 nA each at ss_cold with the sequencer's 12.5 us reset, E1 to E21); chain and rin at ss_cold
    * - R7
      - At ss_cold a transmission gate at 1.0 V has both devices 0.2 V below threshold, so the downconverter lags by tens of frames for inputs of 7.5 to 17 mV.
      - medium
@@ -180,7 +180,7 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T3
      - CTA1's block testbenches and the model's CTA1 run held RST for 22.5 us, two of them closed the hold before the release, and two loaded the outputs with 15.6 fF for the downconverter, where the sequencer holds RST from E1 to E21 (12.5 us), closes the first hold at E27 and the 500 fF units present about 62.5 fF.
      - medium
-     - cta1_loop, cta1_leak and the model's CTA1 run take their edges from one include (benches/wake_edges.inc) and load CTA1 with the ADC's 1 pF, the top level's wire loads and the real downconverter, whose string runs its parallel, clear and series phases as at wake-up. The stack samples VCM until the middle of E24, as stage A does. cta1_loop reads the lower margin of the string in series and in parallel. Every row that was met still is, and the figures moved little: phase margins 88.4, 88.2 and 88.6 deg, common-mode margins 85.3, 85.2 and 85.5 deg, input devices at 1042, 769 and 1315 nA, and the model's dynamic range 71.8, 73.6 and 51.7 dB at tt, ss_cold and ff_hot (development runs with signoff sim, schematic).
+     - cta1_loop, cta1_leak and the model's CTA1 run take their edges from one include (benches/wake_edges.inc) and load CTA1 with the ADC's 1 pF, the top level's wire loads and the real downconverter, whose string runs its parallel, clear and series phases as at wake-up. The stack samples VCM until the middle of E24, as stage A does. cta1_loop reads the lower margin of the string in series and in parallel. Every row that was met still is, and the figures moved little: phase margins 88.4, 88.2 and 88.6 deg, common-mode margins 85.3, 85.2 and 85.5 deg, input devices at 1042, 769 and 1315 nA, and the model's dynamic range 71.8, 73.6 and 51.7 dB at tt, ss_cold and ff_hot (CI run on 80e8354; cta1_loop on the schematic).
      - tests/test_wake_edges.py (the decks' edges against the RTL run in Icarus); cta1_loop and the model at every corner; cta1_leak with signoff sim at every corner
    * - T4
      - The downconv testbench centred the string at 0.80 V, while the woken macro's output common mode is 0.83 to 0.87 V, where the series gates are weakest at ss_cold.
@@ -195,7 +195,7 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T6
      - CTA1's in-band and folded noise is 2.54 uV at tt and 5.53 uV at ff_hot, so the dynamic range there would miss 70 dB even without the gates' leakage.
      - medium
-     - Open. With the real wake-up and loads the model reads 4.90 uV at ff_hot (the drop is below 10 Hz), still above the 4.5 uV that 70 dB allows for the whole budget. Band-limiting CTA1 to what the hold needs, or holding its current over temperature, is not built.
+     - Open. With the real wake-up and loads the model reads 4.90 uV at ff_hot (CI run on 80e8354; the drop is below 10 Hz), still above the 4.5 uV that 70 dB allows for the whole budget. Band-limiting CTA1 to what the hold needs, or holding its current over temperature, is not built.
      - model at every corner (noise_cta1_uvrms); signoff/pending row cta1_noise_ff_hot
    * - T7
      - Stale figures: code 1 named as committed, a 25 nS guard, a 22.5 us reset, C_PC3 of 40 fF, 2 nS of mismatch, and an output common mode of 0.84 to 0.95 V that the macro does not have at every corner.

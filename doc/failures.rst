@@ -53,6 +53,8 @@ Switch drivers and downconverter
 
 - **The R_in null moved 19 nS from tt to ss_cold on the extracted array, 13 nS of it from VDDA at 1.62 V.** Moving one block, then one driver group, to a separate 1.8 V supply put all of it on DS, the gate drive of the downconverter's series transmission gates (development runs of rin at code 1). Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens follows the signal and the drive level. Gates of twice the size made the supply term 20 nS, and gates of half the size 4.7 nS. The series gates are now 0.5 and 1 um wide, which still settle the string at ss_cold, and the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs of rin at code 1, extracted array).
 
+- **The line fell 10.06% short at 0.95 V common mode at ss_cold (row limit 10%).** With the outputs at 0.95 V +- 87.5 mV both devices of each series gate are below threshold at 1.62 V and -40 C, so the string is still 6.2% short of OUTP - OUTN when DS opens (1.4% at 0.81 V, 3.7% at 0.87 V, settled at tt). frames_1pct does not see it, because DR empties the string before every DS and the shortfall repeats each refresh. Not mended: wider gates bring back the DS-level term of the R_in null, and a longer DS or a stronger DS drive moves every whole-macro figure and the trim code. The woken macro's outputs sit at 0.82 to 0.87 V, where the line is at most 7.6% short at ss_cold.
+
 Testbenches and simulation
 --------------------------
 
@@ -60,6 +62,10 @@ Testbenches and simulation
 - **The trim search failed every code past the null.** signoff exits 1 when the rin row is missed, and the search took that as a failed run. A code past the null is a valid measurement with a negative R_in; only a run that printed no figure counts as failed now.
 
 - **A 50 fF capacitor on the clock pin cost a third of the time steps.** The 1 kOhm source and 50 fF make a 50 ps corner at every edge, which the time-step control resolved at each of 32 edges a frame. The bridge behind the pin draws nothing, so the pin has its source resistance alone.
+
+- **The downconv testbench's five cases shared one VCM source.** Five downconverters and arrays on one 1 kOhm source raised every line by 0.1 to 0.2 mV against a case with a source of its own, as each case has in the macro. Each output case is now a deck of its own, with its own VCM source, drivers, downconverter and array. Split, the cases also ran in about a sixth of the CPU time, because no case paid for another's time steps, and a 100 ns maximum step lifted the 2 ns cap that the print step had set (within 0.08 mV of 2 ns steps at reltol 1e-5).
+
+- **cta1_loop stopped with "timestep too small" at ff_hot once the real downconverter loaded CTA1.** The stack started from .ic, and with the string attached the first step left about 0.4 mV across the two stacks, which the hold at E27 passed on as 1.65 mV at the output. The stack's top plate now samples VCM through a switch until the middle of E24, as stage A does at wake-up, and the string runs its parallel, clear and series phases before the release. A string left floating from t = 0 had hung one run at tt and given -29 mV of offset in another.
 
 Extraction and trim
 -------------------
@@ -79,7 +85,7 @@ Model
 - **With gmin at 1e-18 for the leakage operating point, the bias settled in its zero-current state at ss_cold.** CTA1's noise came out 16 times low and its input capacitance half. The operating point is now taken with gmin at 1e-15, which still adds about half of the kit's own gate leakage at tt, and the bench fails when the operating point draws more than 10% off the supply current after reset.
 - **CTA1 carried two instances named XSPA and two named XSPB.** The output-lift PMOS and the gate-reset NMOS of each side shared a name. ngspice kept both devices, because their model names differ, so no figure moved, but an extraction or LVS of the block would not have matched them. The lift switches are now XSLA and XSLB.
 - **The thd fault was not caught after the downconverter's series gates were halved.** With the planted half-size Cf, the model's CTA1 run stopped at its first time steps at tt and ss_cold (timestep too small, 0.1 and 0.4 ns into the run), so the fault's model gave no figure there. The run now starts with a 1 ns step instead of 10 ns, which took the same deck through at both corners and left the model's figures of the design within 0.03 dB.
-- **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.5 uVrms at the input (CI run on 8edc822), against the 4.5 uVrms that 70 dB allows for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1, made with six-cycle sampling (the dynamic range as built was 51.6 dB with either sampling):
+- **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.5 uVrms at the input (CI run on 8edc822), against the 4.5 uVrms that 70 dB allows for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1, made with six-cycle sampling (the dynamic range as built was 51.6 dB with either sampling, and is 51.7 dB since the CTA1 run follows the sequencer's wake-up, CI run on 80e8354):
 
   * the four gate-reset switches at the smallest size (W = 0.42 um, L = 0.15 um), for less junction: 52.1 dB;
   * Cin and Cf doubled (ten input units and two feedback units on every gate), which halves the input-referred charge noise: 57.6 dB, with the stack moving CTA1's plates 40% a hold instead of 57%;

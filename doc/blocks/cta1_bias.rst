@@ -99,7 +99,7 @@ Two PMOS headers (L = 0.5 um) feed VDDB and VDDC, with their gates on EN_A_B. In
 Results
 -------
 
-The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 1f13f61 (2026-12-21, schematic). The bench wakes the blocks at 1 us and holds RST for 22.5 us from there, as the sequencer did before the wake-up was shortened by a frame. The sequencer now holds RST from E1 to E21 (12.5 us). The bench also loads the outputs with the first cut's downconverter string (eight 125 fF units in series, 15.6 fF), where the present string presents 62.5 fF. These figures are therefore of a longer reset and a lighter load than the macro's. The DTLNA hold closes 3.75 us after the release, as the first hold of a wake-up does (E27), with the stack started at VCM, and a 0.245 V differential step behind the DTLNA stacks comes at 30 us. Phase margins are the lower of the runs with the input plates driven and floating, taken at the state held at 29.9 us.
+The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 80e8354 (2026-12-21, schematic). The bench takes the sequencer's wake-up edges from benches/wake_edges.inc: EN_A and RST at E1 (1 us), RST low at E21 (12.5 us later). Each input plate sees a DTLNA stack behind its hold switch, whose top plate samples VCM until the middle of E24, as stage A does. The hold closes at E27 and opens at E32, a 0.245 V differential step comes behind the stacks at E37, and the settling is read when the hold closes again at E43, 50 ns before the end of that hold's valid window. The outputs carry the ADC's 1 pF, the top level's 20 fF of wire and the real downconverter, whose string runs its parallel, clear and series phases before the release and stays in series after it. The phase margins are the lowest of eight .ac runs at the state held at the first valid window: string in series or in parallel, input plates driven or floating, each loop. The string in parallel, off the outputs, gives the lower margin at every corner.
 
 .. list-table:: cta1_loop
    :header-rows: 1
@@ -114,28 +114,28 @@ The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcov
      - 88.6
    * - cm_pm_deg
      - 85.3
-     - 85.1
-     - 85.4
+     - 85.2
+     - 85.5
    * - loop gain at 1 kHz
-     - 669 to 784
-     - 388 to 449
-     - 513 to 588
+     - 669 to 788
+     - 383 to 444
+     - 514 to 593
    * - closed-loop gain
-     - 4.991
+     - 4.992
      - 4.985
      - 4.989
    * - output common mode after reset (V)
-     - 0.848
-     - 0.871
+     - 0.845
+     - 0.866
      - 0.835
-   * - settling error 3.1 us after the step (%)
+   * - settling error 3.075 us after the hold closes (%)
      - 0.002
      - 0.002
      - 0.003
    * - id_mn_na, id_mp_na
-     - 1033, 1033
-     - 757, 757
-     - 1309, 1309
+     - 1042, 1042
+     - 769, 769
+     - 1315, 1315
 
 The bias_start figures below are from the same CI run for start_us, and from development runs of the first cut for the rest. The bias netlist and the bias_start bench have not changed since.
 
@@ -174,9 +174,9 @@ Leakage of the floating nodes
 
 After reset GNA, GNB, GPA, GPB and CMS keep their charge for the whole reading. Each gate carries the drain junction of its reset switch, and CMS carries two (XSCM and XSDA, W = 1 um). In the fast model at 85 C a W = 0.5 um drain leaks 0.32 pA to the substrate whatever its Vds.
 
-The cta1_leak testbench wakes and resets CTA1 with its bias, power-down switches and loads as cta1_loop does (RST for 22.5 us, the 15.6 fF string), but closes the DTLNA hold during reset, with gmin at 1e-15 S. It then holds each floating node and each output at its value after reset and reads the node's leakage from its holding source in an operating point, and the node's capacitance from a 1 kHz sweep with every other node held. The drift is the leakage over that capacitance, extrapolated to 1 s with the node open. The DTLNA stack on each input plate is returned to VCM through 15 MOhm, which stands for its refresh from the pins in every frame (0.67 pF at 100 kHz).
+The cta1_leak testbench wakes and resets CTA1 with its bias, power-down switches and loads as cta1_loop does (the sequencer's edges from benches/wake_edges.inc, the real downconverter), with the DTLNA hold closing at E27 and gmin at 1e-15 S. It then holds each floating node and each output at its value after reset and reads the node's leakage from its holding source in an operating point, and the node's capacitance from a 1 kHz sweep with every other node held. The drift is the leakage over that capacitance, extrapolated to 1 s with the node open. The DTLNA stack on each input plate is returned to VCM through 15 MOhm, which stands for its refresh from the pins in every frame (0.67 pF at 100 kHz).
 
-.. list-table:: cta1_leak, schematic, one reset switch a gate (development runs, no CI run recorded)
+.. list-table:: cta1_leak, schematic, one reset switch a gate (development runs with signoff sim on the sequencer's wake-up, not in CI because no row reads it)
    :header-rows: 1
 
    * - Node
@@ -193,12 +193,12 @@ The cta1_leak testbench wakes and resets CTA1 with its bias, power-down switches
      - -1.5, -2.5
      - -0.50, -0.71
      - -320, -579
-     - 606, 710, 552
+     - 606, 711, 552
    * - CMS
      - -3.5, -5.1
      - -1.2, -1.6
-     - -1064, -1684
-     - 695, 767, 632
+     - -1064, -1687
+     - 695, 767, 630
 
 A negative leakage discharges the node. At tt and ss_cold the figures sit at the floor that gmin itself sets (1e-15 S across every junction, about 0.5 fA at these levels), so they are upper bounds.
 
@@ -207,7 +207,7 @@ The first cut reset each gate through two switches in series. Their inner node h
 Long readings
 ~~~~~~~~~~~~~
 
-The drift above is each node alone, with the others held. To see how the operating point moves as a whole we ran a copy of cta1_leak without its holding sources for 3 s after its 22.5 us reset, with gmin at 1e-15 S and a 10 ms differential step of +-10 mV behind the stacks at 14 instants from 2 ms to 3 s to read the gain (development runs with signoff sim at tt and ff_hot, schematic, no mismatch).
+The drift above is each node alone, with the others held. To see how the operating point moves as a whole we ran a copy of cta1_leak, as it then was (a 22.5 us reset and the 15.6 fF string), without its holding sources for 3 s after reset, with gmin at 1e-15 S and a 10 ms differential step of +-10 mV behind the stacks at 14 instants from 2 ms to 3 s to read the gain (development runs with signoff sim at tt and ff_hot, schematic, no mismatch).
 
 .. list-table:: Whole-block drift after one reset (development runs, schematic)
    :header-rows: 1
@@ -271,7 +271,7 @@ The leakage carries shot noise, 2qI, which the floating gate integrates. Referre
 
     v^2 = 4 q (I_N + I_P) (1/f_low - 1/f_high) / (49 (2 pi Cin)^2)
 
-over 1 Hz to 1 kHz, so the low band edge dominates. With the leakage above this is 2.0 uV at tt (an upper bound), 1.4 uV at ss_cold and 29 uV at ff_hot (40 uV with the series pair). The model, which takes each node's transfer to the output from .ac runs, gives 36.5 uV at ff_hot and a dynamic range of 51.6 dB there (CI run on 1f13f61, datasheet noise budget).
+over 1 Hz to 1 kHz, so the low band edge dominates. With the leakage above this is 2.0 uV at tt (an upper bound), 1.4 uV at ss_cold and 29 uV at ff_hot (40 uV with the series pair). The model, which takes each node's transfer to the output from .ac runs, gives 36.5 uV at ff_hot and a dynamic range of 51.7 dB there (CI run on 80e8354, datasheet noise budget).
 
 Candidates
 ~~~~~~~~~~
@@ -322,7 +322,7 @@ We propose the half-frame reset together with a cancelling capacitor on each inp
 - A new sequencer output, the frame reset, is high in cycles 0 and 8, the middle cycles of the gaps between holds (2 to 6 and 10 to 14). In it each gate goes to its level, OUTP and OUTN are shorted and the reset amplifier drives CMS, with the switches that the wake-up reset uses. The wake-up reset is unchanged.
 - A second output puts the input plates on VCM whenever neither stage holds (cycles 7 to 9 and 15 to 1). It meets the hold switches with the drivers' break-before-make of a few ns instead of an idle cycle, because with Cc in place (below) the plates must never float. This is an exception to the frame rule that an idle cycle separates two phases on one node.
 - Each hold then draws Cin (V_X - VCM) for the input plate, which equals Cf times the output's change. A capacitor Cc = (Cin + C_X) / 4 from the opposite output to each input plate returns it, where C_X is the plate's parasitic (about 15 fF: hold-switch and reset-switch junctions and wiring). For a differential signal the opposite output moves +5 times the plate's own step, so Cc delivers 4 Cc times that step. This is the input-capacitance cancellation that the specification names as later work, brought forward. Cc is about 2.7 units of 47 fF a side by this count.
-- The reset leaves kT times each gate node's capacitance (0.37 pF NMOS, 0.61 pF PMOS at tt), white up to the 100 kHz Nyquist frequency, which gives 2.6 uV at tt and 2.8 uV at ff_hot in band at the input. With the array's 1.6 uV and CTA1's 2.8 uV, estimates of that time with no recorded run, the total is 4.1 to 4.3 uV, so the dynamic range is 70.4 to 70.7 dB. The model's budget has since put CTA1 at 2.54 uV at tt and 5.53 uV at ff_hot (CI run on 1f13f61), and 5.53 uV alone exceeds the 4.5 uV that 70 dB allows. The leakage's shot noise is reset every 5 us and drops out.
+- The reset leaves kT times each gate node's capacitance (0.37 pF NMOS, 0.61 pF PMOS at tt), white up to the 100 kHz Nyquist frequency, which gives 2.6 uV at tt and 2.8 uV at ff_hot in band at the input. With the array's 1.6 uV and CTA1's 2.8 uV, estimates of that time with no recorded run, the total is 4.1 to 4.3 uV, so the dynamic range is 70.4 to 70.7 dB. The model's budget has since put CTA1 at 2.54 uV at tt and 4.90 uV at ff_hot (CI run on 80e8354, 5.53 uV before its CTA1 run followed the sequencer's wake-up), and 4.90 uV alone exceeds the 4.5 uV that 70 dB allows. The leakage's shot noise is reset every 5 us and drops out.
 - Cc also returns CTA1's output noise to the input plates, while the frame reset samples CTA1's own flicker noise every 5 us and should take most of it out of the band. Neither is worked out yet, and the margin above is about 0.4 dB.
 - While a stack drives a plate, the plate's effective capacitance is the stack's 0.67 pF. A floating plate would have only the cancellation error left, a few fF, so the charge of about 10 fC that a hold switch leaves as it opens (review case S2) throws the plate until its VCM switch closes a few ns later. The output shows that as a spike in the gap.
 - Development runs checked the charge balance on a copy of CTA1 with the frame reset and the plate switches added. Each stack was modelled as 0.67 pF refreshed from its ideal level in the gaps, with +-17.5 mV a side behind it (the plate step for +-5 mV at the input). Without Cc each hold drew 10.7, 11.6 and 9.9 fC for the 35 mV difference at tt, ss_cold and ff_hot, and the plate reached only about half of the stack's level. With Cc of 2.68 units a side the residue was 0.05%, 8.9% (too little Cc) and 3.1% (too much). If the pins supply exactly the plate's charge, that gives R_in above 1 GOhm, 36.6 MOhm and 24.6 MOhm in parallel with the macro's figures of that time at the three corners. If the series stack draws more from the pins when it samples again, the margin at ff_hot shrinks by that factor, which is not known yet.
@@ -335,7 +335,7 @@ Open issues
 -----------
 
 - At ff_hot the PMOS gates drift about 58 mV in 0.1 s with the node open, which changes the input devices' current severalfold within a short reading, and their leakage's shot noise is about 29 uV at the macro's input there (see the leakage section). No scheme is chosen yet.
-- A reset of 2.5 us alone did not settle at ss_cold, because the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from E1 to E21 (12.5 us), through the bias start-up. Runs of cta1_loop with a 13.75 us reset showed that to be enough (failure notes, Wake of 80.3 us), but the cta1_loop bench in CI still holds RST for 22.5 us.
+- A reset of 2.5 us alone did not settle at ss_cold, because the PMOS inputs carry about 0.65 uA during reset, so lifting the outputs from VSSA and slewing CMS with the 0.3 uA amplifier takes longer. The sequencer holds RST from E1 to E21 (12.5 us), through the bias start-up. Runs of cta1_loop with a 13.75 us reset showed that to be enough (failure notes, Wake of 80.3 us), and cta1_loop now runs on the sequencer's own edges.
 - The reset common-mode loop rings at tt during reset, though it has settled by release.
 - The bias draws 0.51 uA at tt, slightly above its 0.5 uA budget.
 - The gate levels come from replicas, so device mismatch appears as a differential output offset after reset. In ten mismatch samples of cta1_loop at tt (make crossings of 2026-12-21, schematic, 22.5 us reset) the differential output after reset ranged from -3.5 to +15.0 mV.

@@ -56,7 +56,7 @@ The string alternates the two groups (C1 C5 C2 C6 C3 C7 C4 C8 from OUTP), and ea
 
 The series string fixes only the sum of the eight drops. The split into a P group and an N group leaves their difference, which is the common mode of the two lines, free, so switch charge would add up from frame to frame. Every cap is therefore emptied (top to bottom) in a reset phase DR, two cycles before each series phase (frame cycles 1 and 9). DR is a sequencer output of its own.
 
-The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (NMOS) and 1/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settles inside the two cycles of DS, so the dead band of design review R7 costs no frames (0.94 frames at tt and ss_cold in development runs of the downconv testbench, and at the three corners in the CI run on 1f13f61).
+The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (NMOS) and 1/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settles inside the two cycles of DS over most of the range, so the dead band of design review R7 costs no frames (0.94 frames at the three corners in the CI run on 80e8354). Near 0.95 V at ss_cold it does not settle (see the testbench below).
 
 The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units (rin on the schematic with C_PC3 of 40 fF). On the extracted array the same charge still set most of the null's move to ss_cold, 13 nS with VDDA at 1.62 V alone, because the rin testbench holds the outputs only 175 mV apart. The series gates were then halved: with code 1 the null moved 4.7 nS with VDDA at 1.62 V alone and 0.8 nS from tt to ss_cold, against 13.2 and 19.1 nS with the larger gates (development runs of rin, extracted array; the split is in the array notes).
 
@@ -86,6 +86,34 @@ Every plate carries an estimated wire load: each shared bottom pair 13 fF (metal
    * - DR
      - reset phase
 
-The downconv testbench drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output) and runs every phase of the frame through alcove_drivers. Each line carries 18 fF of wire and the whole alcove_array, so the precharge group, its refresh switches and the PA and PB phases that take charge off the same capacitors onto the bottom plates are all the real ones. The array's inputs sit at the matching input level through 100 kOhm a side and its outputs see CTA1's input load. The five output cases run at code 0 and again at code 15. frames_1pct counts the frames from the first series phase until the line stays within 1% of full scale of its value at the seventh parallel phase, and line_err_pct compares that value with (OUTP - OUTN)/4, so it includes the charge that the precharge phases take.
+The downconverter testbench is one deck an output case (benches/downconv), each with its own VCM source, drivers, downconverter and whole alcove_array. It drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output) and runs every phase of the frame through alcove_drivers. Each line carries 18 fF of wire and the whole array, so the precharge group, its refresh switches and the PA and PB phases that take charge off the same capacitors onto the bottom plates are all the real ones. The array's inputs sit at the matching input level through 100 kOhm a side and its outputs see CTA1's input load. Each case runs at code 0 and again at code 15. frames_1pct counts the frames from the first series phase until the line stays within 1% of full scale of its value at the seventh parallel phase, and line_err_rel_pct compares that value with (OUTP - OUTN)/4, so it includes the charge that the precharge phases take. Five cases span the output range (1.15/0.45 V, 1.0/0.6 V and 0.8 V, both ways round), and six sit at the woken macro's output common mode, 0.81 and 0.87 V, and at 0.95 V, with 175 mV between the outputs (the lines for +-5 mV at the input).
 
-With 500 fF units, C_PC3 of one unit of about 120 fF and the half-size series gates the lines settle within 0.94 frames at tt, ss_cold and ff_hot (CI run on 1f13f61, reltol 1e-4, extracted array, other blocks schematic). The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the same testbench. With 500 fF units, C_PC3 of 40 fF and the series gates of 1 and 2 um, line_err_pct was 1.5% at tt and ss_cold and 3.3% at ff_hot (run not recorded). It has not been quoted for the present design.
+.. list-table:: downconverter testbench, worst of codes 0 and 15 (CI run on 80e8354, extracted array, other blocks schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - frames_1pct, every case
+     - 0.94
+     - 0.94
+     - 0.94
+   * - line short of (OUTP - OUTN)/4, 1.15/0.45 V (%)
+     - 4.78
+     - 4.97
+     - 6.00
+   * - the same at 0.81 V common mode (%)
+     - 5.03
+     - 4.90
+     - 6.44
+   * - the same at 0.87 V common mode (%)
+     - 4.05
+     - 7.58
+     - 6.24
+   * - the same at 0.95 V common mode (%)
+     - 2.54
+     - 10.06
+     - 5.81
+
+The line falls short as the common mode rises at ss_cold, because both devices of each series gate lose their drive near 0.9 V at 1.62 V and -40 C, and the string ends the series phase short of OUTP - OUTN: 1.4% at 0.81 V, 3.7% at 0.87 V and 6.2% at 0.95 V (development runs at ss_cold), settled at tt. frames_1pct does not show it, because DR empties the string before every DS and the shortfall repeats at each refresh. Row downconv_line holds the line within 10% at the operating-point cases. At 0.95 V and ss_cold it misses by 0.06% and is not mended (signoff/pending). The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the five-case deck of that time. That deck shared one VCM source among its five cases, which raised every line by 0.1 to 0.2 mV.

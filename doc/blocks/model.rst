@@ -7,7 +7,7 @@ Block runs
 ----------
 
 * **Capacitance.** The array (extracted in CI) and the downconverter, every switch open, every probed node on its own source. One .ac run a node gives the Maxwell capacitance matrix over 57 nodes: the 24 sampling units with their plates, the precharge and bank nodes, the downconverter's plates, the pins, XP, XN and the outputs. The same deck checks that a res_high_po unit makes 4kTR in .noise (ratio 1.00 at every corner).
-* **CTA1.** CTA1 with the bias and the power-down switches, a held stage (three 2 pF units in series) on each input, 1 pF on each output and the downconverter in its series phase. A 22.5 us reset with the stage's hold closed 1.5 us before the release, where the sequencer holds RST from E1 to E21 (12.5 us) and closes the first hold 3.75 us after the release, then a slow triangle of +-0.5 V at the stage gives the transfer, fitted with a fifth-order polynomial over +-0.17 V on the input plates (1.2 times full scale). The state after reset is then held by 1 TH inductors on the floating nodes, and an operating point with gmin at 1e-15 gives each node's leakage. .noise (sparse solver, checked in the log) gives the output noise with the stage on the input, .ac runs with a current into each floating node give its transfer to the output, and one more gives the input-plate capacitance with the hold open.
+* **CTA1.** CTA1 with the bias and the power-down switches, a stage (three 2 pF units in series) on each input, 1 pF and the top level's 20 fF of wire on each output, and the real downconverter. The run follows the sequencer's wake-up from benches/wake_edges.inc: power and RST at E1, RST low at E21 (12.5 us), the stage sampling VCM until the middle of E24 and its hold closed from E27, and the string in its parallel, clear and series phases before the release and in series after it. From E32 a slow triangle of +-0.5 V at the stage gives the transfer, fitted with a fifth-order polynomial over +-0.17 V on the input plates (1.2 times full scale). The state after reset is then held by 1 TH inductors on the floating nodes, and an operating point with gmin at 1e-15 gives each node's leakage. .noise (sparse solver, checked in the log) gives the output noise with the stage on the input, .ac runs with a current into each floating node give its transfer to the output, and one more gives the input-plate capacitance with the hold open.
 * **Woken macro.** The whole macro on transistors with code 0, +5 mV through the wake-up and -5 mV from 130 us, read at the valid windows from 110 to 130 us and from 190 to 210 us. This is the untrimmed gain that the model is compared with, and the supply current for the NEF, averaged over whole frames.
 
 Equations
@@ -33,8 +33,8 @@ CTA1's reset noise is a fixed offset after the one reset at wake-up and is left 
 What it leaves out
 ------------------
 
-* Switch charge injection and clock feedthrough. The network's switches are ideal, so its R_in (rin_mohm, printed but not judged) misses the switch charge that moves the null on transistors. With code 1 and the series gates of 1 and 2 um it gave 26.3, 36.3 and 20.4 MOhm at tt, ss_cold and ff_hot against 38.1, 139.5 and 30.0 MOhm on transistors (CI run on 8edc822).
-* Nonlinear capacitance of the MIM units and the junctions, and the IRB line's gain against amplitude. The model's THD counts CTA1's polynomial alone, -78 to -80 dBc at the three corners, while the transistors read about -65 dBc at 1 kHz (row thd_transistors, both in the CI runs on ce68f9a and 8edc822). The transistor row is the binding check on linearity.
+* Switch charge injection and clock feedthrough. The network's switches are ideal, so its R_in (rin_mohm, printed but not judged) misses the switch charge that moves the null on transistors. With the committed code 2 it gives 30.4, 45.7 and 22.4 MOhm at tt, ss_cold and ff_hot against 54.3, 58.2 and 37.9 MOhm on transistors (CI run on 80e8354).
+* Nonlinear capacitance of the MIM units and the junctions, and the IRB line's gain against amplitude. The model's THD counts CTA1's polynomial alone, -76.4 to -80.1 dBc at the three corners, while the transistors read -63.6 to -68.5 dBc at 1 kHz (row thd_transistors, both in the CI run on 80e8354). The transistor row is the binding check on linearity.
 * ngspice's gmin of 1e-15 S across every junction in the leakage point, which adds about half of the kit's own leakage at tt and sets the floor at ss_cold.
 
 Results

@@ -13,30 +13,33 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit 1f13f61 ("Start the model's CTA1 run with a 1 ns step ...", 2026-12-21), with the committed trim code 2 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbench and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit 80e8354 ("Give the review table's T3, T4, T5 and T7 rows their repairs and runs", 2026-12-21), with the committed trim code 2 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbenches and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.66 | 30.60 | 30.63 | extracted array |
-| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.73 | 30.74 | 30.69 | extracted array |
-| rin: input resistance, committed code (MOhm) | at least 20 | 54.3 | 58.3 | 37.9 | extracted array |
-| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 53.1 to 63.7 | | | extracted array |
+| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.74 | 30.74 | 30.69 | extracted array |
+| rin: input resistance, committed code (MOhm) | at least 20 | 54.3 | 58.2 | 37.9 | extracted array |
+| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 53.1 to 63.6 | | | extracted array |
 | rin_stretch (MOhm, stretch) | at least 100 | 54.3 (missed) | | | extracted array |
+| output common mode at the valid windows, +-5 mV (V) | | 0.838 to 0.839 | 0.862 to 0.864 | 0.825 to 0.826 | extracted array |
 | wake: EN to output within 1% (us) | at most 100 | 65.3 | 70.3 | 60.3 | extracted array |
 | wake_margin: the same with 20% margin (us) | at most 80 | 65.3 | 70.3 | 60.3 | extracted array |
-| wake_ready: output error at READY (%) | at most 1 | 0.22 | 0.39 | 0.27 | extracted array |
+| wake_ready: output error at READY (%) | at most 1 | 0.22 | 0.28 | 0.29 | extracted array |
 | valid_ripple: output over the valid window (%) | at most 0.25 | 0.12 | 0.17 | 0.13 | extracted array |
 | thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -68.0 | -68.5 | -63.6 | extracted array |
-| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.25 | | | extracted array |
+| power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.23 | | | extracted array |
 | pdown: power-down analog current (nA) | at most 100 | | | 0.16 | extracted array |
-| dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.6 (missed) | model |
-| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.2 | -77.5 | -80.4 | model |
-| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.5 (missed) | 8.5 (missed) | 91.2 (missed) | model |
-| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.003 | 0.038 | 0.032 | model and extracted array |
+| dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.7 (out of reach) | model |
+| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.1 | -76.4 | -79.4 | model |
+| nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.5 (missed) | 8.5 (missed) | 91.0 (missed) | model |
+| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.003 | 0.036 | 0.034 | model and extracted array |
 | cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 | schematic |
-| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.1 | 85.4 | schematic |
+| cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.2 | 85.5 | schematic |
 | bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 | schematic |
-| downconv_settle: precharge lines within 1% (frames) | at most 2 | 0.94 | 0.94 | 0.94 | extracted array |
+| downconv_settle: precharge lines within 1%, worst of 11 cases (frames) | at most 2 | 0.94 | 0.94 | 0.94 | extracted array |
+| downconv_line: settled line short of (OUTP - OUTN)/4, 0.81 and 0.87 V common mode (%) | at most 10 | 5.03 | 7.58 | 6.44 | extracted array |
+| downconv_line at 0.95 V common mode (%) | at most 10 | 2.54 | 10.06 (missed) | 5.81 | extracted array |
 | drivers_leak: drivers with every phase low (nA) | at most 40 | 0.051 | 0.043 | 0.093 | schematic |
 | rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
 | array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.81 | 16.76 | 16.79 | extracted |
@@ -45,7 +48,9 @@ Every figure below is from the clean-clone CI run of `.ci/run` on commit 1f13f61
 | seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.21 | | | routed sequencer |
 | seq_route: violations after detailed routing | at most 0 | 0 | | | routed sequencer |
 
-Both configurations ran whole. signoff/alcove.toml had every row met but dr at ff_hot, and its three planted faults caught (pdown, seq_bench and thd), so it ended SIGNOFF OPEN. In the run before it, on 0124216, with the model's CTA1 run still starting with a 10 ns step, the thd fault's model run stopped at its first time steps at tt and ss_cold and the fault was not caught there; every other figure of that run equals the one in the table. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The dynamic range at ff_hot is set by the shot noise of the 0.32 pA leakage on each of CTA1's floating gates (the datasheet's noise budget). The wake figures are read at every valid window, so their resolution is 5 us. The crossing and mismatch runs in doc/crossings.rst (`make crossings`, 2026-12-21) are of the previous design, with the downconverter's series gates twice as large and code 1, and were not run again on this one (listed in signoff/pending). On that design every row held at every crossing but downconv_settle with ff devices and passives high (2.44 frames against 2), which came from the simulator's tolerance on the downconverter's floating string (Design failures, Switch drivers and downconverter). On this design R_in at code 1 was 30.5 MOhm with ss devices and passives low and 97.1 MOhm with ff devices and passives high (development runs).
+Both configurations ran whole. signoff/alcove.toml ended SIGNOFF OPEN with two rows open, both listed in signoff/pending, and its three planted faults caught (pdown, seq_bench, and thd at -35.8, -36.1 and -30.8 dBc). The dynamic range at ff_hot is out of reach: the shot noise of the 0.32 pA leakage on each of CTA1's floating gates sets it (the datasheet's noise budget, and three attempts in Design failures, Model). signoff reads each out_of_reach record of the locked row as a file, finds none, and reports the row as an error, which the pending row covers. The downconverter's line at 0.95 V common mode misses at ss_cold because the series gates are in their dead band there (Design failures, Switch drivers and downconverter). It is not mended. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The wake figures are read at every valid window, so their resolution is 5 us.
+
+Against the CI run on 1f13f61 of the same design, the figures that moved are those of the testbenches that changed. CTA1's testbenches and the model's CTA1 run now follow the sequencer's wake-up and load CTA1 with the real downconverter (design review T3). The rin testbench steps at 150 us and ends at 300 us, which moved R_in by at most 0.3%, and the wake testbench ends at 460 us, which left every wake time unchanged and moved wake_ready by up to 0.11 points. The downconverter testbench runs each case on its own (T4). The crossing and mismatch runs in doc/crossings.rst (`make crossings`, 2026-12-21) are of an earlier design, with the downconverter's series gates twice as large and code 1, and were not run again on this one (listed in signoff/pending). On that design every row held at every crossing but downconv_settle with ff devices and passives high (2.44 frames against 2), which came from the simulator's tolerance on the downconverter's floating string. On this design R_in at code 1 was 30.5 MOhm with ss devices and passives low and 97.1 MOhm with ff devices and passives high (development runs).
 
 The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extracted layout the six bottom plates of the P path total 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
 
@@ -57,7 +62,7 @@ The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units
 |---|---|---|---|
 | INP, INN | in | VCM +- 20 mV | Differential input, full scale 40 mVpp |
 | VCM | in | 0.45 V | Input common mode; reference of the precharge lines, of the bottom-plate reset and of CTA1's input plates |
-| OUTP, OUTN | out | common mode 0.84 to 0.95 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load; valid in the window below |
+| OUTP, OUTN | out | common mode 0.82 to 0.87 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load; valid in the window below. The common mode is read at the valid windows after the wake-up: 0.838, 0.863 and 0.825 V at tt, ss_cold and ff_hot, 0.824 to 0.859 V over the mismatch samples at tt (rin). It drifts over a long reading (Open items) |
 | CLK | in | VDDD | 1.6 MHz |
 | EN | in | VDDD | Low until VDDA, VDDD and CLK are valid; high wakes the macro; low resets the sequencer and powers down |
 | TRIM0 to TRIM3 | in | VDDD | Static precharge code; 0 is untrimmed |
@@ -96,7 +101,7 @@ The datasheet is doc/datasheet.rst. Block notes, the model's among them, are in 
 
 ## Trim
 
-The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 16 nS. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C), and mismatch moved it by up to 2 nS more. The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, with the half-size series gates in the downconverter) finds the sign change between codes 6 and 7, inside the bank, and commits code 2. Code 0 is the untrimmed code of the gain rows. `python3 tools/trim.py --table-only` chooses the code again from the committed table without simulating.
+The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 16 nS. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C, development run), and the five mismatch samples at tt moved it by up to 2.7 nS more (15.7 against 18.4 nS, CI run on 1f13f61). The crossings that join low supply with passives high are not yet in that guard (signoff/pending, trim_crossings). The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, with the half-size series gates in the downconverter) finds the sign change between codes 6 and 7, inside the bank, and commits code 2. Code 0 is the untrimmed code of the gain rows. `python3 tools/trim.py --table-only` chooses the code again from the committed table without simulating.
 
 | Code | R_in at tt (MOhm, extracted array) |
 |---|---|
@@ -140,4 +145,4 @@ The planted fault on the model's thd row reruns the model at every corner. `make
 
 ## Open items
 
-signoff/pending lists every row that is not met. One is a row of the specification's table: the dynamic range at ff_hot, which the gate leakage of CTA1 limits to 51.6 dB (three attempts in Design failures, Model, best 58.1 dB). The others are targets of the second review that are not met, and one part not done: CTA1's floating nodes under leakage (no DC scheme holds bias, dynamic range and R_in at ff_hot, and at ff_hot the gain is lost about 0.15 s after the wake-up), the spread of the R_in null (40 MOhm at ff_hot and the 100 MOhm stretch are missed), and the crossing and mismatch runs, which were not run again on this design. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
+signoff/pending lists every row that is not met and every review case not yet repaired. Two rows are open in signoff/alcove.toml. The dynamic range at ff_hot is a row of the specification's table, which the gate leakage of CTA1 limits to 51.7 dB (three attempts in Design failures, Model, best 58.1 dB), and the locked limits carry it as out of reach. The downconverter's line at 0.95 V common mode at ss_cold is a project row that misses by 0.06%. The others are review cases and targets that are not met: no reading length is stated (T1), and CTA1's gates and output common mode drift over a long reading, by about 4 mV/ms at ff_hot; the trim guard does not yet cover the crossings that join low supply with passives high (T2); CTA1's folded noise at ff_hot is above what 70 dB allows (T6); the spread of the R_in null leaves 40 MOhm at ff_hot and the 100 MOhm stretch missed; and the crossing and mismatch runs were not run again on this design. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
