@@ -53,7 +53,7 @@ Switch drivers and downconverter
 
 - **The R_in null moved 19 nS from tt to ss_cold on the extracted array, 13 nS of it from VDDA at 1.62 V.** Moving one block, then one driver group, to a separate 1.8 V supply put all of it on DS, the gate drive of the downconverter's series transmission gates (development runs of rin at code 1). Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens follows the signal and the drive level. Gates of twice the size made the supply term 20 nS, and gates of half the size 4.7 nS. The series gates are now 0.5 and 1 um wide, which still settle the string at ss_cold, and the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs of rin at code 1, extracted array).
 
-- **The line fell 10.06% short at 0.95 V common mode at ss_cold (row limit 10%).** With the outputs at 0.95 V +- 87.5 mV both devices of each series gate are below threshold at 1.62 V and -40 C, so the string is still 6.2% short of OUTP - OUTN when DS opens (1.4% at 0.81 V, 3.7% at 0.87 V, settled at tt). frames_1pct does not see it, because DR empties the string before every DS and the shortfall repeats each refresh. Not mended: wider gates bring back the DS-level term of the R_in null, and a longer DS or a stronger DS drive moves every whole-macro figure and the trim code. The woken macro's outputs sit at 0.82 to 0.87 V, where the line is at most 7.6% short at ss_cold.
+- **The line fell 10.06% short at 0.95 V common mode at ss_cold (row limit 10%).** With the outputs at 0.95 V +- 87.5 mV both devices of each series gate are below threshold at 1.62 V and -40 C, so the string is still 6.2% short of OUTP - OUTN when DS opens (1.4% at 0.81 V, 3.7% at 0.87 V, settled at tt). frames_1pct does not see it, because DR empties the string before every DS and the shortfall repeats each refresh. Not mended: wider gates bring back the DS-level term of the R_in null, and a longer DS or a stronger DS drive moves every whole-macro figure and the trim code. The woken macro's outputs sit at 0.82 to 0.87 V, where the line is at most 7.6% short at ss_cold. Two development runs at ss_cold widened the NMOS of every series gate: at W = 0.75 um the line was 3.95% short at 0.87 V and 6.95% at 0.95 V, at W = 1 um 3.55% and 6.35%. Neither is kept, because a more accurate line at 1.62 V moves the R_in null toward over-compensation at the crossing that already sits 1 nS from a sign change with code 2 (design review T2), so the gates and the trim guard must be chosen together.
 
 Testbenches and simulation
 --------------------------

@@ -129,19 +129,36 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 ## Simulation cost
 
-The clean-clone `.ci/run` above took 2731 s on 8 cores (45.5 minutes, 250 CPU minutes), of which the two signoff runs took most. This machine ran the same benches about twice as slowly as the one that gave 1475 s and 129 CPU minutes on 8edc822: rin at tt, with the earlier design and several runs side by side, took 473 s in a development run here, against 247 s there. The CI aim of 30 minutes is missed on this machine. The downconv testbench also runs at reltol 1e-4 now. Wall time of each run in it, one ngspice thread a run, from its run folder's file times at tt, with eight runs side by side:
+The clean-clone `.ci/run` on 80e8354 that made the figures above took 1644 s on 8 cores (27.4 minutes) and 142.1 CPU minutes, user and system time of the whole script from `/usr/bin/time`. The same script on 4caadc8, the commit before these changes, with the locked limits of this landing, took 2881 s and 257.7 CPU minutes on the same machine, so CI's CPU time fell by 45%. Both runs had the machine to themselves, and both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. At 142 CPU minutes a machine with 2 cores needs about 75 minutes, and the longest single run, chain at ss_cold, takes about 11 minutes.
 
-| Bench | Simulated time | Run (s) |
-|---|---|---|
-| chain, thd | 1.11 ms | 721, 661 |
-| rin | 0.39 ms | 519 |
-| wake | 0.56 ms, two cases | 319 |
-| downconv | 36 us twice (codes 0 and 15), five cases, each with a whole array, reltol 1e-4 | 1210 to 1261 (all three corners) |
-| model | 0.21 ms of the woken macro, CTA1 for 190 us, the capacitance runs | 239 to 261 (all three corners) |
-| seq_flow | the stock OpenROAD flow and two timing runs | 149 |
-| pdown, cta1_loop, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 0 to 53 |
+The cuts, each checked against the figures of the run before it:
 
-The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs 43 signoff runs, eight at a time, in about 21 minutes on the earlier machine; it was not run on this one. `make trim` runs 16 rin runs, eight at a time, and took about 26 minutes here.
+- KLU in every whole-macro testbench, through benches/frontend.inc. It takes a fifth off each run and gives the same figures to the last printed digit (rin at tt, development run).
+- The rin testbench steps at 150 us and ends at 300 us instead of 210 and 390 us. Both windows had settled to 0.01 fC a frame by then at every corner, and R_in moved by at most 0.3%.
+- The wake testbench ends at 460 us instead of 560 us. Every wake time is unchanged, and wake_ready moved by up to 0.11 points, because the second case's settled value now comes from 440 to 460 us, where the output still drifts by 0.1%.
+- The downconverter testbench runs each output case in a deck of its own with a 100 ns maximum step. The old deck's five cases paid for each other's time steps, and its 2 ns print step had capped every step. Its 11 decks take about 240 s a corner instead of 1200 s, new cases included.
+
+Options that were measured and left out, because they moved a figure (development runs at tt against the runs above):
+
+- Letting trtol stay at 7 with the sequencer's XSPICE bridges (`set xtrtol`): chain 30.77 dB against 30.66 dB, and R_in 67.3 MOhm against 54.3 MOhm. At 3 the THD was -60.8 dBc against -68.0 dBc.
+- chgtol of 1e-15 C in the rin testbench: R_in at ss_cold 60.6 MOhm against 58.2 MOhm.
+- Device bypass (`.options bypass=1`): chain 35.2 dB and THD -27.6 dBc.
+- Gear integration: a third more time points in the rin testbench.
+
+Wall time of each run, one ngspice thread a run with up to eight side by side, from its run folder's file times:
+
+| Bench | Simulated time | 4caadc8 (s) | 80e8354 (s) |
+|---|---|---|---|
+| chain | 1.11 ms | 777 to 826 | 571 to 683 |
+| thd | 1.11 ms | 688 to 732 | 455 to 463 |
+| rin, three corners and five samples | 0.39 ms, then 0.30 ms | 538 to 603 | 275 to 388 |
+| wake | 0.56 ms, then 0.46 ms, two cases | 316 to 332 | 180 to 200 |
+| downconv | 36 us twice (codes 0 and 15): five cases in one deck, then one case a deck in 11 decks | 1192 to 1212 | 17 to 27 a deck |
+| model | 0.21 ms of the woken macro, CTA1 for about 180 us, the capacitance runs | 210 to 231 | 130 to 140 |
+| seq_flow | the stock OpenROAD flow and two timing runs | 137 | 129 |
+| cta1_loop, pdown, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 1 to 49 | 1 to 42 |
+
+Runs that share the machine with seven others take up to 40% more time than the same run with fewer beside it (rin at tt_sample_1, 388 s, against tt_sample_5, 275 s, in the run on 80e8354). The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs the shortest testbenches at every crossing and the mismatch runs, eight at a time; it was not run on this design. `make trim` runs 16 rin runs, eight at a time.
 
 ## Open items
 
