@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, in three independent passes 
      - At ss_cold a transmission gate at 1.0 V has both devices 0.2 V below threshold, so the downconverter lags by tens of frames for inputs of 7.5 to 17 mV.
      - medium
      - The dead band is real but narrow in resistance, not in conduction: a transmission gate of W/L 1/0.15 and 2/0.15 still has about 0.9 MOhm at its worst point (0.85 V, ss_cold), which settles the string within the two cycles of the series phase. The gates are now half that size, to cut the charge they leave on the string (see S7), and still settle there. A bootstrapped cut worked too but overstressed devices and cost four times the simulation time.
-     - downconv at every corner with OUTP and OUTN over 0.45 to 1.15 V, including 1.0 V (err_1v0_pct); goal frames_1pct at most 2
+     - downconv_* at every corner with OUTP and OUTN over 0.45 to 1.15 V, including 1.0 V (downconv_1v0_p and _n); rows downconv_settle_*, frames_1pct at most 2
    * - D1
      - CTA1's gates are reset once and then float. At ff_hot a leakage of 0.1 pA on a 0.6 pF gate node moves it 170 mV in 1 s, so a reading of 1 s or longer loses bias, gain and the IRB loop's DC reference, while the longest transistor run is 1.1 ms.
      - high
@@ -86,7 +86,7 @@ The whole macro as first-cut transistors was read again for faults between the b
      - The downconv testbench loaded each line with a third of its real capacitance.
      - medium
      - Each case of the testbench now carries a whole array (the signoff configuration supplies only listed cells, so the precharge group cannot stand alone) with every phase running, 18 fF of wire on each line and CTA1's input load, at codes 0 and 15. The 125 fF units then missed the row (2.44 and 2.94 frames at tt), so the downconverter units are 500 fF, which also steadied the line at 1.62 V.
-     - downconv at every corner, row downconv_settle (0.94 frames at tt, ss_cold and ff_hot)
+     - downconv_* at every corner, rows downconv_settle_* (0.94 frames at tt, ss_cold and ff_hot in the CI run on 80e8354)
    * - S5
      - Wake at ss_cold equalled the limit at 10 us resolution, and nothing checked READY against the output.
      - medium
