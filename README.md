@@ -129,7 +129,7 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 ## Simulation cost
 
-The clean-clone `.ci/run` on 80e8354 that made the figures above took 1644 s on 8 cores (27.4 minutes) and 142.1 CPU minutes, user and system time of the whole script from `/usr/bin/time`. The same script on 4caadc8, the commit before these changes, with the locked limits of this landing, took 2881 s and 257.7 CPU minutes on the same machine, so CI's CPU time fell by 45%. Both runs had the machine to themselves, and both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. At 142 CPU minutes a machine with 2 cores needs about 75 minutes, and the longest single run, chain at ss_cold, takes about 11 minutes.
+The clean-clone `.ci/run` on 80e8354 that made the figures above took 1644 s on 8 cores (27.4 minutes) and 142.1 CPU minutes, user and system time of the whole script from `/usr/bin/time`. The same script on 4caadc8, the commit before these changes, with the locked limits of this landing, took 2881 s and 257.7 CPU minutes on the same machine, so CI's CPU time fell by 45%. Both runs had the machine to themselves, and both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. The machine's own speed varies, though. A second clean-clone run of the same testbenches on 32a1b3b, 35 minutes later, gave every figure to the last digit but took 2134 s and 182.4 CPU minutes, with every run slower, the unchanged ones too: the sequencer flow took 167 s against 129 s on 80e8354 and 137 s on 4caadc8. Scaled by that unchanged flow, both runs of the new testbenches come to 41 to 42% less CPU time than before, against 45% as measured on 80e8354. At 142 to 182 CPU minutes a machine with 2 cores needs about 75 to 95 minutes, and the longest single run, chain at ss_cold, takes 11 to 13 minutes.
 
 The cuts, each checked against the figures of the run before it:
 
