@@ -52,7 +52,7 @@ Both configurations ran whole. signoff/alcove.toml ended SIGNOFF OPEN with two r
 
 Against the CI run on 1f13f61 of the same design, the figures that moved are those of the testbenches that changed. CTA1's testbenches and the model's CTA1 run now follow the sequencer's wake-up and load CTA1 with the real downconverter (design review T3). The rin testbench steps at 150 us and ends at 300 us, which moved R_in by at most 0.3%, and the wake testbench ends at 460 us, which left every wake time unchanged and moved wake_ready by up to 0.11 points. The downconverter testbench runs each case on its own (T4). The crossing and mismatch runs in doc/crossings.rst (`make crossings`, 2026-12-21) are of an earlier design, with the downconverter's series gates twice as large and code 1, and were not run again on this one (listed in signoff/pending). On that design every row held at every crossing but downconv_settle with ff devices and passives high (2.44 frames against 2), which came from the simulator's tolerance on the downconverter's floating string. On this design R_in at code 1 was 30.5 MOhm with ss devices and passives low and 97.1 MOhm with ff devices and passives high (development runs).
 
-The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extracted layout the six bottom plates of the P path total 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
+The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extraction of the drawing with C_PC3 of 40 fF the six bottom plates of the P path totalled 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
 
 ![alcove_array layout](doc/array_layout.png)
 
