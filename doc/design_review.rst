@@ -190,7 +190,7 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T5
      - CI took 46.6 minutes and 258 CPU minutes on 8 cores, beyond what a 2-core machine ends in 120 minutes.
      - high
-     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step. CI took 1644 s and 142.1 CPU minutes on 80e8354 against 2881 s and 257.7 CPU minutes on the commit before, on the same machine, and 2134 s and 182.4 CPU minutes in a repeat while the machine ran slower (README, Simulation cost, with the scaling by an unchanged bench and what was tried and left out because it moved a figure).
+     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step. CI took 1644 s and 142.1 CPU minutes on 80e8354 against 2881 s and 257.7 CPU minutes on the commit before, and 2134 s and 182.4 CPU minutes in a repeat while the machine ran slower. Side-by-side runs of the whole-macro testbenches on both commits put the cut at about 37%, short of the 40% asked (README, Simulation cost, with what was tried and left out because it moved a figure). Partly repaired.
      - README, Simulation cost
    * - T6
      - CTA1's in-band and folded noise is 2.54 uV at tt and 5.53 uV at ff_hot, so the dynamic range there would miss 70 dB even without the gates' leakage.
