@@ -129,7 +129,7 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 ## Simulation cost
 
-The clean-clone `.ci/run` on 80e8354 that made the figures above took 1644 s on 8 cores (27.4 minutes) and 142.1 CPU minutes, user and system time of the whole script from `/usr/bin/time`. The same script on 4caadc8, the commit before these changes, with the locked limits of this landing, took 2881 s and 257.7 CPU minutes on the same machine right after it, 45% more CPU time. Both runs had the machine to themselves, and both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. The machine's own speed varies, though, so that 45% is not the cut. A second clean-clone run on 32a1b3b (the same testbenches, documents changed since) gave every figure to the last digit but took 2134 s and 182.4 CPU minutes, 29% below the run on 4caadc8, with every run slower, the unchanged ones too (the sequencer flow took 167 s against 129 s on 80e8354 and 137 s on 4caadc8).
+The clean-clone `.ci/run` on 80e8354 that made the figures above took 1644 s on 8 cores (27.4 minutes) and 142.1 CPU minutes, user and system time of the whole script from `/usr/bin/time`. The same script on 4caadc8, the commit before these changes, with the locked limits of this landing, took 2881 s and 257.7 CPU minutes on the same machine right after it, so the run on 80e8354 used 45% less CPU time. Both runs had the machine to themselves, and both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. The machine's own speed varies, though, so that 45% is not the cut. A second clean-clone run on 32a1b3b (the same testbenches, documents changed since) gave every figure to the last digit but took 2134 s and 182.4 CPU minutes, 29% below the run on 4caadc8, with every run slower, the unchanged ones too (the sequencer flow took 167 s against 129 s on 80e8354 and 137 s on 4caadc8).
 
 To take the machine's speed out, the five whole-macro testbenches ran at tt on both commits at the same time, five runs each on the shared 8 cores. They took 3263 CPU seconds on 4caadc8 and 2501 on the present commit: chain 0.85 of its former time, thd 0.86, rin 0.65, wake 0.68 and the model 0.87. Weighted by the runs of the whole CI on 4caadc8, with the downconverter testbench at 0.17 of its former time (one corner, same machine), these give 9800 CPU seconds against 15460, a cut of 37%. The 40% that CI aims at is therefore not shown. At 142 to 182 CPU minutes a machine with 2 cores needs about 75 to 95 minutes, and the longest single run, chain at ss_cold, takes 11 to 13 minutes.
 
