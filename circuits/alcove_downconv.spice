@@ -31,21 +31,23 @@ CW_T7 t7 VSSA 1f
 CW_T8 t8 VSSA 1f
 
 * SERIES SWITCHES
-* String nodes span 0.45 to 1.15 V. Both devices of a gate are weakest near
-* 0.85 V at ss_cold, where W/L of 3.3 and 6.7 still settle the 63 fF string
-* inside the two cycles. Their channel charge at turn-off follows the signal
-* and, near the dead band, the DS level, so the gates are kept small: twice
-* this size moved the R_in null by 13 nS between VDDA of 1.8 and 1.62 V, this
-* size by 5 nS.
-XMS0N OUTP DS t1 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* String nodes span 0.45 to 1.15 V. Their channel charge at turn-off follows
+* the signal and the DS level, so the gates are kept small: twice this size
+* moved the R_in null by 13 nS between VDDA of 1.8 and 1.62 V, this size by
+* 5 nS. The NMOS are low-Vt: with the outputs at 0.95 V at ss_cold a
+* standard NMOS of this size is off and the PMOS barely on, so the string
+* ended DS 6.2% short. A low-Vt NMOS of the same size conducts there and
+* carries the same charge per volt of DS, where a wider one would add to
+* the DS-level term.
+XMS0N OUTP DS t1 VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS0P OUTP DS_B t1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS1N t5 DS t2 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS1N t5 DS t2 VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS1P t5 DS_B t2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2N t6 DS t3 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS2N t6 DS t3 VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS2P t6 DS_B t3 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3N t7 DS t4 VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS3N t7 DS t4 VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS3P t7 DS_B t4 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4N t8 DS OUTN VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS4N t8 DS OUTN VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS4P t8 DS_B OUTN VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PARALLEL SWITCHES

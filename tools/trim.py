@@ -4,11 +4,12 @@ The chosen code is the last whose input conductance at typical is at least
 GUARD_NS. The guard is a conductance rather than a number of codes because the
 bank's step shrinks from 5 to 8 nS near code 1 to 2 to 4 nS past the null,
 while the corners move the whole curve by a conductance. On the extracted
-array with the half-size series gates in the downconverter the curve moves
-furthest toward over-compensation with the passives high (13.3 nS at code 1
-with ff devices, 1.8 V and 27 C), and device mismatch moved it by up to 2.7 nS
-more, so the guard is 16 nS. With --table-only the code is chosen again from
-the committed table, without simulating.
+array, with low-Vt NMOS in the downconverter's series gates, the curve moves
+furthest toward over-compensation at ss_cold (17.9 nS at code 2, from 21.6 nS
+at tt to 3.75 nS), and device mismatch moved it by up to 2.7 nS more in the
+five samples at tt of the earlier design, so the guard is 21 nS. With
+--table-only the code is chosen again from the committed table, without
+simulating.
 """
 import argparse
 import concurrent.futures
@@ -19,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
-GUARD_NS = 16.0
+GUARD_NS = 21.0
 CODE_FILE = ROOT / "circuits" / "trim_code.inc"
 RESULT_FILE = ROOT / "doc" / "trim_search.csv"
 FIGURE = re.compile(r"\brin_mohm=(?P<value>[-+0-9.eE]+|-?inf)")
