@@ -74,11 +74,18 @@ def echoed(output, name):
     return value
 
 
-def fill(template, env):
+def fill(template, env, values=None):
+    """The deck `template` with the corner's header and cells, the root and @NAME@ values."""
     text = (ROOT / template).read_text()
-    return (text.replace("@HEADER@", env["SIGNOFF_HEADER"])
+    text = (text.replace("@HEADER@", env["SIGNOFF_HEADER"])
                 .replace("@NETLIST@", env["SIGNOFF_NETLIST"])
                 .replace("@ROOT@", str(ROOT)))
+    for name, value in (values or {}).items():
+        text = text.replace(f"@{name}@", repr(float(value)))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{template}: {', '.join(sorted(set(left)))} not filled in")
+    return text
 
 
 # CAPACITANCE OF THE ARRAY AND THE DOWNCONVERTER
@@ -235,17 +242,21 @@ def main():
     if not 0.8 < poly_ratio < 1.25:
         raise BenchError(f"res_high_po gives {poly_ratio:.3g} of 4kTR in .noise")
 
-    # CTA1 at the corner
+    # CTA1 at the corner: the wake-up and sweep, then the state after reset held
     output = run_ngspice(folder, "cta1", fill("benches/model/cta1.sp", env))
+    cta1 = cta1_sweep(folder, echoed(output, "sweep_start_s"))
+    supply_tran = echoed(output, "cta1_supply_ua")
+    output_cm = echoed(output, "ocm_v")
+    held = {f"HOLD_{node.upper()}": echoed(output, f"hold_{node}_v")
+            for node in ("na", "nb", "pa", "pb", "cm", "op", "on")}
+    output = run_ngspice(folder, "cta1_hold", fill("benches/model/cta1_hold.sp", env, held))
     if "Using SPARSE" not in output or "Using KLU" in output:
         raise BenchError("the CTA1 noise run did not use the sparse solver")
-    cta1 = cta1_sweep(folder, echoed(output, "sweep_start_s"))
     c_in = echoed(output, "cin_ff") * 1e-15
-    supply_tran, supply_op = echoed(output, "cta1_supply_ua"), echoed(output, "op_supply_ua")
+    supply_op = echoed(output, "op_supply_ua")
     if abs(supply_op / supply_tran - 1) > 0.1:
         raise BenchError(f"CTA1 and bias draw {supply_op:.3g} uA in the operating point of the noise "
                          f"run against {supply_tran:.3g} uA after reset")
-    output_cm = echoed(output, "ocm_v")
     leaks = {node: echoed(output, f"leak_{node}_a") for node in ("na", "nb", "pa", "pb", "cm")}
     for name in ("XP", "XN"):
         capacitance[index[name], index[name]] += c_in

@@ -2,6 +2,13 @@ CTA1 loop stability, operating point, gain and settling with bias, power-down sw
 
 .include $ROOT/benches/wake_edges.inc
 
+* SOLVER
+* KLU: with Sparse 1.3 the run stopped at ff_hot on EN_A's edge ("timestep too
+* small") once the downconverter's series NMOS became low-Vt, with the 1 TH
+* holds in the matrix. KLU gives the same margins to 0.0002 deg at ff_hot with
+* the standard-Vt NMOS (development runs).
+.options klu
+
 * SUPPLY AND CONTROLS
 * EN_A and RST as the sequencer wakes the macro. The hold closes at E27 and opens at E32, and
 * closes again at E43 on the stack's next sample, which is where the settling is read.

@@ -53,7 +53,7 @@ Switch drivers and downconverter
 
 - **The R_in null moved 19 nS from tt to ss_cold on the extracted array, 13 nS of it from VDDA at 1.62 V.** Moving one block, then one driver group, to a separate 1.8 V supply put all of it on DS, the gate drive of the downconverter's series transmission gates (development runs of rin at code 1). Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens follows the signal and the drive level. Gates of twice the size made the supply term 20 nS, and gates of half the size 4.7 nS. The series gates are now 0.5 and 1 um wide, which still settle the string at ss_cold, and the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs of rin at code 1, extracted array).
 
-- **The line fell 10.06% short at 0.95 V common mode at ss_cold (row limit 10%).** With the outputs at 0.95 V +- 87.5 mV both devices of each series gate are below threshold at 1.62 V and -40 C, so the string is still 6.2% short of OUTP - OUTN when DS opens (1.4% at 0.81 V, 3.7% at 0.87 V, settled at tt). frames_1pct does not see it, because DR empties the string before every DS and the shortfall repeats each refresh. Not mended: wider gates bring back the DS-level term of the R_in null, and a longer DS or a stronger DS drive moves every whole-macro figure and the trim code. The woken macro's outputs sit at 0.82 to 0.87 V, where the line is at most 7.6% short at ss_cold. Two development runs at ss_cold widened the NMOS of every series gate: at W = 0.75 um the line was 3.95% short at 0.87 V and 6.95% at 0.95 V, at W = 1 um 3.55% and 6.35%. Neither is kept, because a more accurate line at 1.62 V moves the R_in null toward over-compensation at the crossing that already sits 1 nS from a sign change with code 2 (design review T2), so the gates and the trim guard must be chosen together.
+- **The line fell 10.06% short at 0.95 V common mode at ss_cold (row limit 10%).** With the outputs at 0.95 V +- 87.5 mV both devices of each series gate were below threshold at 1.62 V and -40 C, so the string was still 6.2% short of OUTP - OUTN when DS opened (1.4% at 0.81 V, 3.7% at 0.87 V, settled at tt). frames_1pct did not see it, because DR empties the string before every DS and the shortfall repeats each refresh. Wider gates bring back the DS-level term of the R_in null, because the channel charge that a standard NMOS leaves on the string grows with its width and the DS level. Development runs of the 0.95 V case at ss_cold (OUTP high): NMOS at W = 0.75 um 6.95%, at 1 um 6.35%, PMOS at 2 um 7.52%, NMOS 0.75 um with PMOS 1.5 um 6.08%, and a low-Vt NMOS of the same 0.5 um 3.67%. The low-Vt NMOS is kept: it conducts at 0.95 V and 1.62 V, and its channel charge per volt of DS is that of the standard device of its size. With it and code 2 the null moved 17.9 nS toward over-compensation from tt to ss_cold (21.6 to 3.75 nS) instead of 1.2 nS, because the line at 1.62 V is now as accurate as at 1.8 V, but the spread over the corners and the crossings that were run shrank from 39 nS to 24 nS (development runs of rin at code 2: ss devices, 1.62 V, passives low, -40 C went from 40.2 to 27.3 nS, and ff devices, 1.62 V, passives high, -40 C from 1.06 to 9.7 nS). The trim guard became 21 nS, the ss_cold shift plus the 2.7 nS of mismatch, and the search kept code 2.
 
 Testbenches and simulation
 --------------------------
@@ -66,6 +66,8 @@ Testbenches and simulation
 - **The downconv testbench's five cases shared one VCM source.** Five downconverters and arrays on one 1 kOhm source raised every line by 0.1 to 0.2 mV against a case with a source of its own, as each case has in the macro. Each output case is now a deck of its own, with its own VCM source, drivers, downconverter and array. Split, the cases also ran in about a sixth of the CPU time, because no case paid for another's time steps, and a 100 ns maximum step lifted the 2 ns cap that the print step had set (within 0.08 mV of 2 ns steps at reltol 1e-5).
 
 - **cta1_loop stopped with "timestep too small" at ff_hot once the real downconverter loaded CTA1.** The stack started from .ic, and with the string attached the first step left about 0.4 mV across the two stacks, which the hold at E27 passed on as 1.65 mV at the output. The stack's top plate now samples VCM through a switch until the middle of E24, as stage A does at wake-up, and the string runs its parallel, clear and series phases before the release. A string left floating from t = 0 had hung one run at tt and given -29 mV of offset in another.
+
+- **cta1_loop at ff_hot and the model's CTA1 run under the planted CTA1 fault at ss_cold stopped with "timestep too small" once the downconverter's series NMOS became low-Vt.** Both decks held CTA1's floating nodes with 1 TH inductors, which set the operating points of their .ac and .noise runs, and both ran their transient with Sparse 1.3 on that matrix. At a step of 1e-20 s an inductor adds 1e32 ohm to its branch, and on the power-up edge the pivots failed (trouble reported at EN_A_B). With the standard NMOS the same decks ran, and so did the low-Vt ones with KLU, with a tighter vntol or with rshunt, which marks a badly conditioned matrix rather than a circuit fault. cta1_loop now runs with KLU (margins to 0.0002 deg of Sparse with the standard NMOS). The model's CTA1 run became two: the transient with KLU and no inductors, CTA1's floating nodes starting from 0 V through .ic, and the hold run with the inductors and Sparse, which .noise needs (ngspice has no .noise with KLU). Every model figure matched the single run to the fourth digit at the three corners (development runs against the CI run on df7715a).
 
 Extraction and trim
 -------------------

@@ -290,3 +290,15 @@ def test_transistor_gain_needs_its_record(tmp_path):
     from alcove.model_bench import transistor_gain
     with pytest.raises((BenchError, ValueError)):
         transistor_gain(tmp_path)
+
+
+def test_the_hold_run_is_filled_with_every_held_level():
+    from alcove.model_bench import fill
+    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice"}
+    held = {f"HOLD_{node}": 0.5 for node in ("NA", "NB", "PA", "PB", "CM", "OP", "ON")}
+    text = fill("benches/model/cta1_hold.sp", env, {**held, "HOLD_NA": 0.638429065812})
+    assert "VHNA hna 0 dc 0.638429065812" in text
+    assert "@" not in text.split(".control")[0]
+    del held["HOLD_ON"]
+    with pytest.raises(BenchError):
+        fill("benches/model/cta1_hold.sp", env, held)

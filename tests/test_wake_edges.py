@@ -45,6 +45,19 @@ class EdgeError(Exception):
     pass
 
 
+def deck_text(deck):
+    """A deck's text with the project's own includes written out in place, wake_edges.inc
+    aside: the model's CTA1 run keeps its control sources in an include."""
+    lines = []
+    for line in (ROOT / deck).read_text().splitlines():
+        match = re.fullmatch(r'\.include\s+"?(?:@ROOT@|\$ROOT)/(benches/[^"\s]+)"?\s*', line.strip())
+        if match and match.group(1) != "benches/wake_edges.inc":
+            lines += (ROOT / match.group(1)).read_text().splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 # RTL
 
 def rtl_transitions(work):
@@ -257,7 +270,7 @@ def test_the_rtl_wakes_as_the_benches_assume(rtl):
 
 @pytest.mark.parametrize("deck", DECKS)
 def test_deck_follows_the_sequencer(deck, rtl):
-    found = mismatches((ROOT / deck).read_text(), EDGES_INCLUDE.read_text(), rtl)
+    found = mismatches(deck_text(deck), EDGES_INCLUDE.read_text(), rtl)
     assert not found, "\n".join(found)
 
 
@@ -271,7 +284,7 @@ def test_reset_one_cycle_late_in_the_include_fails(rtl):
 
 @pytest.mark.parametrize("deck", DECKS)
 def test_reset_one_cycle_early_in_a_deck_fails(deck, rtl):
-    text = (ROOT / deck).read_text()
+    text = deck_text(deck)
     early = re.sub(r"^(VRST .*?)\{t_reset_end\} \{vdd\} \{t_reset_end\+t_ramp\} 0\)",
                    r"\1{t_reset_end-t_cycle} {vdd} {t_reset_end-t_cycle+t_ramp} 0)", text, flags=re.MULTILINE)
     assert early != text

@@ -56,7 +56,27 @@ The string alternates the two groups (C1 C5 C2 C6 C3 C7 C4 C8 from OUTP), and ea
 
 The series string fixes only the sum of the eight drops. The split into a P group and an N group leaves their difference, which is the common mode of the two lines, free, so switch charge would add up from frame to frame. Every cap is therefore emptied (top to bottom) in a reset phase DR, two cycles before each series phase (frame cycles 1 and 9). DR is a sequencer output of its own.
 
-The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (NMOS) and 1/0.15 (PMOS). Both devices are weakest near 0.85 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settles inside the two cycles of DS over most of the range, so the dead band of design review R7 costs no frames (0.94 frames at the three corners in the CI run on 80e8354). Near 0.95 V at ss_cold it does not settle (see the testbench below).
+The series switches see 0.45 to 1.15 V. They are transmission gates of W/L 0.5/0.15 (low-Vt NMOS) and 1/0.15 (PMOS). With a standard NMOS both devices were weakest near 0.85 to 0.95 V at ss_cold, where the first cut's gates of twice this size had about 0.9 MOhm. Into the 63 fF string and the 500 fF units even half that size settled inside the two cycles of DS over most of the range, but with the outputs at 0.95 V +- 87.5 mV at ss_cold the standard NMOS was off and the PMOS barely on, the string ended DS 6.2% short, and the line missed its row by 0.06% (CI run on 80e8354). Wider gates settle the string but add to the DS-level term of the R_in null (below and in the array notes), because the channel charge that an NMOS leaves on the string grows with its width and the DS level. A low-Vt NMOS of the same size conducts at 0.95 V and 1.62 V and leaves the same charge per volt of DS. Development runs of that case at ss_cold (OUTP high):
+
+.. list-table:: Line short of (OUTP - OUTN)/4 at 0.95 V common mode, ss_cold, against the series gates (development runs, extracted array)
+   :header-rows: 1
+
+   * - Series gate
+     - Line short (%)
+   * - NMOS 0.5 um, PMOS 1 um, standard Vt (before)
+     - 10.06
+   * - NMOS 0.75 um
+     - 6.95
+   * - NMOS 1 um
+     - 6.35
+   * - PMOS 2 um
+     - 7.52
+   * - NMOS 0.75 um, PMOS 1.5 um
+     - 6.08
+   * - low-Vt NMOS 0.5 um (now)
+     - 3.67
+
+With the low-Vt NMOS the dead band of design review R7 costs no frames (frames_1pct at the three corners in the table below), and the string settles within DS over the whole output range at ss_cold.
 
 The units were 125 fF in the first cut. Two things made them grow. Against the array's real line load the parallel phase left too much of the old line behind (see the testbench below). And at 1.62 V the gates' switching charge moved the line by 9% at CTA1's output level (0.93 V common mode), which moved the R_in null by about 13 nS. The gates are weak there at 1.62 V, and the charge they leave on the string when DS opens changes with the supply. The change on the line falls with the unit size: 2.7% with 250 fF units and 0.8% with 500 fF units at 1.62 V (one case of the downconv testbench at 0.93 V +- 87.5 mV, first array load). With the whole macro at code 2 the null moved 18.3 nS from tt to ss_cold with 250 fF units and 11.8 nS with 500 fF units (rin on the schematic with C_PC3 of 40 fF). On the extracted array the same charge still set most of the null's move to ss_cold, 13 nS with VDDA at 1.62 V alone, because the rin testbench holds the outputs only 175 mV apart. The series gates were then halved: with code 1 the null moved 4.7 nS with VDDA at 1.62 V alone and 0.8 nS from tt to ss_cold, against 13.2 and 19.1 nS with the larger gates (development runs of rin, extracted array; the split is in the array notes).
 

@@ -7,7 +7,7 @@ Block runs
 ----------
 
 * **Capacitance.** The array (extracted in CI) and the downconverter, every switch open, every probed node on its own source. One .ac run a node gives the Maxwell capacitance matrix over 57 nodes: the 24 sampling units with their plates, the precharge and bank nodes, the downconverter's plates, the pins, XP, XN and the outputs. The same deck checks that a res_high_po unit makes 4kTR in .noise (ratio 1.00 at every corner).
-* **CTA1.** CTA1 with the bias and the power-down switches, a stage (three 2 pF units in series) on each input, 1 pF and the top level's 20 fF of wire on each output, and the real downconverter. The run follows the sequencer's wake-up from benches/wake_edges.inc: power and RST at E1, RST low at E21 (12.5 us), the stage sampling VCM until the middle of E24 and its hold closed from E27, and the string in its parallel, clear and series phases before the release and in series after it. From E32 a slow triangle of +-0.5 V at the stage gives the transfer, fitted with a fifth-order polynomial over +-0.17 V on the input plates (1.2 times full scale). The state after reset is then held by 1 TH inductors on the floating nodes, and an operating point with gmin at 1e-15 gives each node's leakage. .noise (sparse solver, checked in the log) gives the output noise with the stage on the input, .ac runs with a current into each floating node give its transfer to the output, and one more gives the input-plate capacitance with the hold open.
+* **CTA1.** CTA1 with the bias and the power-down switches, a stage (three 2 pF units in series) on each input, 1 pF and the top level's 20 fF of wire on each output, and the real downconverter. The run follows the sequencer's wake-up from benches/wake_edges.inc: power and RST at E1, RST low at E21 (12.5 us), the stage sampling VCM until the middle of E24 and its hold closed from E27, and the string in its parallel, clear and series phases before the release and in series after it. From E32 a slow triangle of +-0.5 V at the stage gives the transfer, fitted with a fifth-order polynomial over +-0.17 V on the input plates (1.2 times full scale). This transient runs with KLU (benches/model/cta1.sp). A second run (benches/model/cta1_hold.sp) holds the state after reset that the first read, with 1 TH inductors on the floating nodes, and an operating point with gmin at 1e-15 gives each node's leakage. .noise (sparse solver, checked in the log) gives the output noise with the stage on the input, .ac runs with a current into each floating node give its transfer to the output, and one more gives the input-plate capacitance with the hold open.
 * **Woken macro.** The whole macro on transistors with code 0, +5 mV through the wake-up and -5 mV from 130 us, read at the valid windows from 110 to 130 us and from 190 to 210 us. This is the untrimmed gain that the model is compared with, and the supply current for the NEF, averaged over whole frames.
 
 Equations
