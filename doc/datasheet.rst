@@ -11,7 +11,7 @@ alcove-frontend is a SKY130 hard-macro front end for a sensor-node MCU. It ampli
                  precharge (TRIM3..0) ◄── 8:1 downconverter ◄── OUTP, OUTN
    CLK, EN ──► sequencer ──► switch drivers        bias, power-down switches
 
-Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 80e8354 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 2 (circuits/trim_code.inc).
+Every figure below names its source: the model, the schematic (every block but the array, with junction areas and estimated wire loads), or the extracted array, which the whole-macro benches simulate in place of its schematic. Unless a row says otherwise, the figures come from the clean-clone CI run of ``.ci/run`` on commit 719dcc6 (2026-12-21), which ran every bench at the three corners below, with the committed trim code 2 (circuits/trim_code.inc).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -113,28 +113,28 @@ Electrical characteristics
      - Source
    * - Gain, 1 kHz 2 mVpp from 100 kOhm a side, code 0
      - 29 to 32
-     - 30.66
-     - 30.60
-     - 30.63
+     - 30.65
+     - 30.72
+     - 30.62
      - dB
      - extracted array
    * - DC gain of the woken macro, +-5 mV, code 2
      - 29 to 32
-     - 30.74
-     - 30.74
+     - 30.73
+     - 30.78
      - 30.69
      - dB
      - extracted array
    * - Input resistance, code 2
      - at least 20
-     - 54.3
-     - 58.2
-     - 37.9
+     - 46.4
+     - 266
+     - 37.2
      - MOhm
      - extracted array
    * - Input resistance, five mismatch samples at tt
      - at least 20
-     - 53.1 to 63.6
+     - 46.0 to 48.2
      -
      -
      - MOhm
@@ -148,29 +148,29 @@ Electrical characteristics
      - extracted array
    * - Output error at the first valid window after READY
      - at most 1
-     - 0.22
-     - 0.28
+     - 0.23
+     - 0.27
      - 0.29
      - %
      - extracted array
    * - Output departure over the valid window
      - at most 0.25
+     - 0.11
+     - 0.14
      - 0.12
-     - 0.17
-     - 0.13
      - %
      - extracted array
    * - THD, 1 kHz 40 mVpp
      - at most -56 (project)
-     - -68.0
-     - -68.5
-     - -63.6
+     - -64.3
+     - -65.3
+     - -66.3
      - dBc
      - extracted array
    * - THD, 200 Hz 40 mVpp
      - at most -50
      - -80.1
-     - -76.4
+     - -77.7
      - -79.4
      - dBc
      - model
@@ -197,9 +197,9 @@ Electrical characteristics
      - model
    * - Model against transistors on untrimmed DC gain
      - at most 0.3
+     - 0.013
      - 0.003
-     - 0.036
-     - 0.034
+     - 0.031
      - dB
      - model and extracted array
    * - Active VDDA power
@@ -239,16 +239,16 @@ Electrical characteristics
      - extracted array
    * - Settled precharge line short of (OUTP - OUTN)/4, outputs at 0.81 and 0.87 V common mode +-87.5 mV
      - at most 10 (project)
-     - 5.03
-     - 7.58
-     - 6.44
+     - 5.79
+     - 3.38
+     - 6.53
      - %
      - extracted array
    * - The same at 0.95 V common mode
      - at most 10 (project)
-     - 2.54
-     - 10.06 (missed)
-     - 5.81
+     - 4.79
+     - 3.67
+     - 6.44
      - %
      - extracted array
    * - Sequencer worst setup or hold slack, slow and fast Liberty, 5% derate
@@ -340,7 +340,7 @@ Transfer at full scale and its spectrum, from the model at tt: a 200 Hz tone of 
 
 .. image:: model_transfer.png
 
-Input conductance against TRIM code at tt, from the trim search on the extracted array (``make trim``, 2026-12-21, doc/trim_search.csv). The null lies between codes 6 and 7, and code 2 is kept, the last with at least 16 nS, because the null moves toward over-compensation with the passives high.
+Input conductance against TRIM code at tt, from the trim search on the extracted array (``make trim``, 2026-12-21, doc/trim_search.csv). The null lies between codes 7 and 8, and code 2 is kept, the last with at least 21 nS, because the null moves 17.9 nS toward over-compensation at ss_cold.
 
 .. image:: rin_trim.png
 
@@ -352,7 +352,6 @@ Limits not met
 --------------
 
 * **Dynamic range at ff_hot, 51.7 dB against 70 dB, carried as out of reach.** Each of CTA1's floating gates leaks 0.32 pA at 85 C through its reset switch's junction, and the shot noise integrates as a random walk toward 1 Hz. The same leakage moves the whole operating point. In a 3 s development run of CTA1 with its bias and loads at ff_hot (schematic) the output common mode moved 50 mV in 13 ms and reached 1.29 V after 0.1 s, and the gain fell by 2% after about 0.15 s, so with fast devices at 85 C the output leaves the port table's common-mode range within 0.1 s of the reset. No DC scheme for CTA1 that holds bias, dynamic range and R_in at ff_hot has been found. Three attempts (smaller reset switches, twice Cin and Cf, both) reach 58.1 dB at best. CTA1's own in-band and folded noise at ff_hot, 4.90 uVrms, is also above the 4.5 uVrms that 70 dB allows for the whole budget.
-* **Input resistance targets.** R_in holds 20 MOhm at the three corners and in the mismatch samples at tt, but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 37.9 MOhm at ff_hot and 54.3 MOhm at tt. The MIM corner moved the null about 12 nS each way in development runs at code 1 before the series gates were halved, and on this design R_in at code 1 was 30.5 MOhm with ss devices and passives low (development run). The crossing runs were not repeated on this design.
-* **Precharge line at 0.95 V common mode at ss_cold, 10.06% short against 10%.** At 1.62 V and -40 C both devices of the downconverter's series gates are below threshold with the string near 0.95 V, so it ends each series phase 6.2% short. The woken macro's outputs sit at 0.82 to 0.87 V, where the line is at most 7.6% short.
+* **Input resistance targets.** R_in holds 20 MOhm at the three corners and in the mismatch samples at tt, but the project's 40 MOhm at every corner and the 100 MOhm stretch at tt are missed: 37.2 MOhm at ff_hot and 46.4 MOhm at tt. The null moves 23 nS between ss_cold and ff_hot at code 2, and the bank has no code that keeps ss_cold short of the null and ff_hot at 40 MOhm. The crossing runs were not repeated on this design; at the crossings that join low supply with passives high, R_in at code 2 was 103 and 111 MOhm (-40 and 85 C, development runs).
 * **NEF stretch.** 9.5 at tt against 4.
 * **Linearity in the model.** The model's THD leaves out switch charge and capacitor nonlinearity. The transistor row at 1 kHz is the binding figure.

@@ -86,7 +86,7 @@ The whole macro as first-cut transistors was read again for faults between the b
      - The downconv testbench loaded each line with a third of its real capacitance.
      - medium
      - Each case of the testbench now carries a whole array (the signoff configuration supplies only listed cells, so the precharge group cannot stand alone) with every phase running, 18 fF of wire on each line and CTA1's input load, at codes 0 and 15. The 125 fF units then missed the row (2.44 and 2.94 frames at tt), so the downconverter units are 500 fF, which also steadied the line at 1.62 V.
-     - downconv_* at every corner, rows downconv_settle_* (0.94 frames at tt, ss_cold and ff_hot in the CI run on 80e8354)
+     - downconv_* at every corner, rows downconv_settle_* (0.94 frames at tt, ss_cold and ff_hot in the CI run on 719dcc6)
    * - S5
      - Wake at ss_cold equalled the limit at 10 us resolution, and nothing checked READY against the output.
      - medium
@@ -175,7 +175,7 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T2
      - With code 2, ff devices, passives high, 1.62 V and -40 C, R_in is about +1 GOhm (1 nS), within the mismatch spread of a sign change. The crossings had no case that joins low supply with passives high.
      - high
-     - Open. The crossings that join low supply with passives high, and ss devices with passives low at -40 C, are to be added, and the guard taken from the worst of them plus the mismatch spread.
+     - Open. The crossings that join low supply with passives high, and ss devices with passives low at -40 C, are to be added, and the guard taken from the worst of them plus the mismatch spread. Since then the downconverter's series NMOS became low-Vt (T4), and development runs of rin at code 2 gave 9.7 nS (103 MOhm) at this crossing, 9.0 nS at the same with 85 C and 27.3 nS with ss devices, 1.62 V, passives low and -40 C; the guard is now 21 nS, from ss_cold's 17.9 nS toward over-compensation plus 2.7 nS of mismatch, and the search still commits code 2.
      - signoff/pending rows trim_crossings and crossings_rerun
    * - T3
      - CTA1's block testbenches and the model's CTA1 run held RST for 22.5 us, two of them closed the hold before the release, and two loaded the outputs with 15.6 fF for the downconverter, where the sequencer holds RST from E1 to E21 (12.5 us), closes the first hold at E27 and the 500 fF units present about 62.5 fF.
@@ -185,17 +185,17 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T4
      - The downconv testbench centred the string at 0.80 V, while the woken macro's output common mode is 0.83 to 0.87 V, where the series gates are weakest at ss_cold.
      - medium
-     - The testbench runs one output case a deck, each with its own drivers, downconverter, array and VCM source (the old deck's five cases shared one VCM source behind 1 kOhm, which raised every line by 0.1 to 0.2 mV). Six cases run at 0.81, 0.87 and 0.95 V common mode with +-87.5 mV on each output, at every corner, and a row holds their settled line within 10% of (OUTP - OUTN)/4. At 0.95 V and ss_cold both devices of every series gate are below threshold, the string ends DS 6.2% short and the line misses by 0.06%: not mended yet (signoff/pending).
+     - The testbench runs one output case a deck, each with its own drivers, downconverter, array and VCM source (the old deck's five cases shared one VCM source behind 1 kOhm, which raised every line by 0.1 to 0.2 mV). Six cases run at 0.81, 0.87 and 0.95 V common mode with +-87.5 mV on each output, at every corner, and a row holds their settled line within 10% of (OUTP - OUTN)/4. At 0.95 V and ss_cold both devices of every series gate were below threshold, the string ended DS 6.2% short and the line missed by 0.06% (CI run on 80e8354). The series NMOS are now low-Vt at the same size, and the line is at most 3.67% short at ss_cold and 6.53% at any corner (CI run on 719dcc6).
      - downconv_* at every corner, rows downconv_settle_* (at most 2 frames) and downconv_line_* (at most 10%)
    * - T5
      - CI took 46.6 minutes and 258 CPU minutes on 8 cores, beyond what a 2-core machine ends in 120 minutes.
      - high
-     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step. CI took 1644 s and 142.1 CPU minutes on 80e8354 against 2881 s and 257.7 CPU minutes on the commit before, and 2134 s and 182.4 CPU minutes in a repeat while the machine ran slower. Side-by-side runs of the whole-macro testbenches on both commits put the cut at about 37%, short of the 40% asked (README, Simulation cost, with what was tried and left out because it moved a figure). Partly repaired.
+     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step. Clean clones of the commit before and of 719dcc6 ran .ci/run side by side, four cores each: 113.4 against 61.1 CPU minutes, a cut of 46%. The clean-clone run on 719dcc6 took 844 s and 71.5 CPU minutes on 8 cores (README, Simulation cost, with what was tried and left out because it moved a figure).
      - README, Simulation cost
    * - T6
      - CTA1's in-band and folded noise is 2.54 uV at tt and 5.53 uV at ff_hot, so the dynamic range there would miss 70 dB even without the gates' leakage.
      - medium
-     - Open. With the real wake-up and loads the model reads 4.90 uV at ff_hot (CI run on 80e8354; the drop is below 10 Hz), still above the 4.5 uV that 70 dB allows for the whole budget. Band-limiting CTA1 to what the hold needs, or holding its current over temperature, is not built.
+     - Open. With the real wake-up and loads the model reads 4.90 uV at ff_hot (CI runs on 80e8354 and 719dcc6; the drop is below 10 Hz), still above the 4.5 uV that 70 dB allows for the whole budget. Band-limiting CTA1 to what the hold needs, or holding its current over temperature, is not built.
      - model at every corner (noise_cta1_uvrms); signoff/pending row cta1_noise_ff_hot
    * - T7
      - Stale figures: code 1 named as committed, a 25 nS guard, a 22.5 us reset, C_PC3 of 40 fF, 2 nS of mismatch, and an output common mode of 0.84 to 0.95 V that the macro does not have at every corner.

@@ -51,7 +51,7 @@ Switch drivers and downconverter
 - **Larger transmission gates raised the line error.** W/L of 3/0.3 and 6/0.3 doubled the line error at tt and ff_hot through their junctions and channel charge. The gates went back to the smallest size that settles at ss_cold.
 - **downconv missed its 2 frames at one crossing after the change to seven-cycle sampling.** With ff devices and passives high the lines at code 15 differed by up to 1.9 mV between refreshes, past the 1% tolerance of 1.75 mV, and the testbench read 2.44 frames. Two terms made it. Stage B's plates load the precharge lines more than stage A's in the drawn array (134.5 fF against 113.6 fF on the P path in the extracted netlist), so each precharge of B takes about 1.9 fC more differential charge and the line after hold A sits 0.6 mV higher, at every corner. The rest was the simulator's: at ngspice's default reltol of 1e-3 the series gates' turn-off left 1.4 to 2.4 mV on the downconverter's floating string, and the amount changed with where the time steps fell on the DS edge, by up to 1.35 mV between refreshes. With reltol at 1e-4 the string repeated within 0.01 mV (development runs at ff_passives_high of two cases at code 15), so the downconv testbench now runs at 1e-4, and it read 0.94 frames at tt, ss_cold, ff_hot and this crossing (development runs with the series gates of 1 and 2 um). With the halved gates (below) it read 0.94 frames at the three corners in the CI run on 1f13f61. The crossings were not rerun. The whole-macro benches still run the downconverter at 1e-3, so their lines carry the same scatter from one refresh to the next; their figures were not checked against 1e-4.
 
-- **The R_in null moved 19 nS from tt to ss_cold on the extracted array, 13 nS of it from VDDA at 1.62 V.** Moving one block, then one driver group, to a separate 1.8 V supply put all of it on DS, the gate drive of the downconverter's series transmission gates (development runs of rin at code 1). Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens follows the signal and the drive level. Gates of twice the size made the supply term 20 nS, and gates of half the size 4.7 nS. The series gates are now 0.5 and 1 um wide, which still settle the string at ss_cold, and the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs of rin at code 1, extracted array).
+- **The R_in null moved 19 nS from tt to ss_cold on the extracted array, 13 nS of it from VDDA at 1.62 V.** Moving one block, then one driver group, to a separate 1.8 V supply put all of it on DS, the gate drive of the downconverter's series transmission gates (development runs of rin at code 1). Near 0.85 V those gates are close to their dead band at 1.62 V, and the charge they leave on the string as DS opens follows the signal and the drive level. Gates of twice the size made the supply term 20 nS, and gates of half the size 4.7 nS. The series gates became 0.5 and 1 um wide, which settled the string at ss_cold below 0.95 V, and the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs of rin at code 1, extracted array). Their NMOS later became low-Vt (below).
 
 - **The line fell 10.06% short at 0.95 V common mode at ss_cold (row limit 10%).** With the outputs at 0.95 V +- 87.5 mV both devices of each series gate were below threshold at 1.62 V and -40 C, so the string was still 6.2% short of OUTP - OUTN when DS opened (1.4% at 0.81 V, 3.7% at 0.87 V, settled at tt). frames_1pct did not see it, because DR empties the string before every DS and the shortfall repeats each refresh. Wider gates bring back the DS-level term of the R_in null, because the channel charge that a standard NMOS leaves on the string grows with its width and the DS level. Development runs of the 0.95 V case at ss_cold (OUTP high): NMOS at W = 0.75 um 6.95%, at 1 um 6.35%, PMOS at 2 um 7.52%, NMOS 0.75 um with PMOS 1.5 um 6.08%, and a low-Vt NMOS of the same 0.5 um 3.67%. The low-Vt NMOS is kept: it conducts at 0.95 V and 1.62 V, and its channel charge per volt of DS is that of the standard device of its size. With it and code 2 the null moved 17.9 nS toward over-compensation from tt to ss_cold (21.6 to 3.75 nS) instead of 1.2 nS, because the line at 1.62 V is now as accurate as at 1.8 V, but the spread over the corners and the crossings that were run shrank from 39 nS to 24 nS (development runs of rin at code 2: ss devices, 1.62 V, passives low, -40 C went from 40.2 to 27.3 nS, and ff devices, 1.62 V, passives high, -40 C from 1.06 to 9.7 nS). The trim guard became 21 nS, the ss_cold shift plus the 2.7 nS of mismatch, and the search kept code 2.
 
@@ -86,7 +86,7 @@ Model
 - **The model's CTA1 run stopped at its first time step at ss_cold and ff_hot.** The first deck loaded CTA1 with the downconverter's switches open, so the downconverter's plates had only 1 POhm paths and its junctions, and the transient gave up after 1e-10 s (timestep too small at a series switch's drain). With the downconverter in its series phase, the state it is in during the holds, the run goes through at every corner.
 - **With gmin at 1e-18 for the leakage operating point, the bias settled in its zero-current state at ss_cold.** CTA1's noise came out 16 times low and its input capacitance half. The operating point is now taken with gmin at 1e-15, which still adds about half of the kit's own gate leakage at tt, and the bench fails when the operating point draws more than 10% off the supply current after reset.
 - **CTA1 carried two instances named XSPA and two named XSPB.** The output-lift PMOS and the gate-reset NMOS of each side shared a name. ngspice kept both devices, because their model names differ, so no figure moved, but an extraction or LVS of the block would not have matched them. The lift switches are now XSLA and XSLB.
-- **The thd fault was not caught after the downconverter's series gates were halved.** With the planted half-size Cf, the model's CTA1 run stopped at its first time steps at tt and ss_cold (timestep too small, 0.1 and 0.4 ns into the run), so the fault's model gave no figure there. The run now starts with a 1 ns step instead of 10 ns, which took the same deck through at both corners and left the model's figures of the design within 0.03 dB.
+- **The thd fault was not caught after the downconverter's series gates were halved.** With the planted half-size Cf, the model's CTA1 run stopped at its first time steps at tt and ss_cold (timestep too small, 0.1 and 0.4 ns into the run), so the fault's model gave no figure there. The run then started with a 1 ns step instead of 10 ns, which took the same deck through at both corners and left the model's figures of the design within 0.03 dB. It stopped again at ss_cold once the series NMOS became low-Vt, and the transient now runs with KLU and without the holds' inductors (Testbenches and simulation).
 - **Dynamic range of 51.6 dB at ff_hot against 70 dB.** The model adds the shot noise of each floating node's junction leakage (review case S1), taken from CTA1's operating point after reset and its transfer to the output. Its spectrum falls as 1/f^2, so the band from 1 Hz holds most of it. At ff_hot each gate leaks 0.32 pA and the term is 36.5 uVrms at the input (CI run on 8edc822), against the 4.5 uVrms that 70 dB allows for the whole budget. At tt it is 2.1 uVrms and at ss_cold 1.2 uVrms, most of it ngspice's gmin across the junctions. Three attempts, each a model run at ff_hot with the changed CTA1, made with six-cycle sampling (the dynamic range as built was 51.6 dB with either sampling, and is 51.7 dB since the CTA1 run follows the sequencer's wake-up, CI run on 80e8354):
 
   * the four gate-reset switches at the smallest size (W = 0.42 um, L = 0.15 um), for less junction: 52.1 dB;

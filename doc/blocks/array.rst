@@ -277,28 +277,58 @@ The supply term is the level of DS, the gate drive of the downconverter's series
      - 43.8 MOhm (22.8 nS)
      - 32.4 MOhm (30.9 nS)
 
-With the half-size gates the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs above), and the downconv testbench still settles in 0.94 frames at tt and ss_cold. The series gates are now 0.5 and 1 um wide. The trim search on this design (trim search of 2026-12-21, doc/trim_search.csv, make trim) finds the sign change between codes 6 and 7. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C, a development run that gave 97.1 MOhm), so the guard is 16 nS and the search commits code 2. In the five mismatch samples at tt of the CI run on 1f13f61, mismatch moved the null by up to 2.7 nS more (15.7 nS against 18.4 nS without mismatch), so these two terms together take the whole guard.
+With the half-size gates the null moved 8 nS from ss_cold to ff_hot instead of 26 nS (development runs above), and the downconv testbench still settled in 0.94 frames at tt and ss_cold. The series gates are 0.5 and 1 um wide. At ss_cold with the outputs near 0.95 V their standard NMOS was off and the string ended DS 6.2% short, so the NMOS became low-Vt at the same size (downconverter notes). That made the line at 1.62 V as accurate as at 1.8 V, and at code 2 the null moved toward over-compensation from tt to ss_cold by 17.9 nS instead of 1.2 nS. Over the corners and the four crossings that were run the null spread less than before, 23.6 nS against 39 nS (development runs of rin at code 2):
 
-.. list-table:: R_in with the committed code 2 (CI run on 1f13f61, extracted array, other blocks schematic)
+.. list-table:: Input conductance at code 2 against the series NMOS (development runs of rin, extracted array; the corners of the low-Vt column from the CI run on 719dcc6)
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Standard NMOS (nS)
+     - Low-Vt NMOS (nS)
+   * - tt
+     - 18.4
+     - 21.6
+   * - ss_cold
+     - 17.2
+     - 3.75
+   * - ff_hot
+     - 26.4
+     - 26.9
+   * - ff, 1.62 V, passives high, -40 C
+     - 1.06
+     - 9.7
+   * - ff, 1.62 V, passives high, 85 C
+     - 4.23
+     - 9.0
+   * - ss, 1.62 V, passives low, -40 C
+     - 40.2
+     - 27.3
+   * - ss, 1.62 V, -40 C
+     -
+     - 15.2
+
+The trim search on this design (trim search of 2026-12-21, doc/trim_search.csv, make trim) finds the sign change between codes 7 and 8. The guard is 21 nS: the 17.9 nS of ss_cold and the 2.7 nS that mismatch moved the null in the five samples at tt of the earlier design (CI run on 1f13f61). The search commits code 2 (21.6 nS), and code 3 (16.1 nS) would put ss_cold past the null. The five mismatch samples at tt of this design moved the null by at most 0.8 nS toward over-compensation.
+
+.. list-table:: R_in with the committed code 2 (CI run on 719dcc6, extracted array, other blocks schematic)
    :header-rows: 1
 
    * - Corner
      - R_in (MOhm)
      - Conductance (nS)
    * - tt
-     - 54.3
-     - 18.4
+     - 46.4
+     - 21.6
    * - ss_cold
-     - 58.3
-     - 17.2
+     - 266
+     - 3.75
    * - ff_hot
-     - 37.9
-     - 26.4
+     - 37.2
+     - 26.9
    * - tt, five mismatch samples
-     - 53.1 to 63.7
-     - 15.7 to 18.8
+     - 46.0 to 48.2
+     - 20.7 to 21.7
 
-The 40 MOhm target is missed at ff_hot by 2.1 MOhm, and the stretch of 100 MOhm at tt is missed. Code 3 would give about 48 MOhm at ff_hot (by the code 2 to 3 step of the trim search at tt), but at code 1 the null already sat 13.3 nS toward over-compensation with ff devices and passives high, and code 3 lies 10.7 nS further, so that crossing would sit at the null, where R_in changes sign. The MIM corner term is the one left to take out, with a trim that sets the line's gain by a ratio of MIM capacitors. The crossing and mismatch runs were not repeated on this design.
+The 40 MOhm target is missed at ff_hot by 2.8 MOhm, and the stretch of 100 MOhm at tt is missed. The null spreads 23 nS between ss_cold and ff_hot, so no code keeps the conductance positive at ss_cold and at most 25 nS (40 MOhm) at ff_hot with mismatch on both sides. The MIM corner term is the one left to take out, with a trim that sets the line's gain by a ratio of MIM capacitors. The crossing and mismatch runs of make crossings were not repeated on this design.
 
 .. list-table:: alcove_array ports
    :header-rows: 1

@@ -99,7 +99,7 @@ Two PMOS headers (L = 0.5 um) feed VDDB and VDDC, with their gates on EN_A_B. In
 Results
 -------
 
-The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 80e8354 (2026-12-21, schematic). The bench takes the sequencer's wake-up edges from benches/wake_edges.inc: EN_A and RST at E1 (1 us), RST low at E21 (12.5 us later). Each input plate sees a DTLNA stack behind its hold switch, whose top plate samples VCM until the middle of E24, as stage A does. The hold closes at E27 and opens at E32, a 0.245 V differential step comes behind the stacks at E37, and the settling is read when the hold closes again at E43, 50 ns before the end of that hold's valid window. The outputs carry the ADC's 1 pF, the top level's 20 fF of wire and the real downconverter, whose string runs its parallel, clear and series phases before the release and stays in series after it. The phase margins are the lowest of eight .ac runs at the state held at the first valid window: string in series or in parallel, input plates driven or floating, each loop. The string in parallel, off the outputs, gives the lower margin at every corner.
+The cta1_loop figures are from the cta1_loop runs of ``signoff run signoff/alcove.toml`` in the clean-clone CI run on 80e8354 (2026-12-21, schematic). The CI run on 719dcc6, with KLU in the bench and low-Vt NMOS in the downconverter's series gates, gave every printed figure of the table below but the loop gain to the digit shown; the loop gain at 1 kHz was not compared. The bench takes the sequencer's wake-up edges from benches/wake_edges.inc: EN_A and RST at E1 (1 us), RST low at E21 (12.5 us later). Each input plate sees a DTLNA stack behind its hold switch, whose top plate samples VCM until the middle of E24, as stage A does. The hold closes at E27 and opens at E32, a 0.245 V differential step comes behind the stacks at E37, and the settling is read when the hold closes again at E43, 50 ns before the end of that hold's valid window. The outputs carry the ADC's 1 pF, the top level's 20 fF of wire and the real downconverter, whose string runs its parallel, clear and series phases before the release and stays in series after it. The phase margins are the lowest of eight .ac runs at the state held at the first valid window: string in series or in parallel, input plates driven or floating, each loop. The string in parallel, off the outputs, gives the lower margin at every corner.
 
 .. list-table:: cta1_loop
    :header-rows: 1

@@ -108,7 +108,7 @@ Every plate carries an estimated wire load: each shared bottom pair 13 fF (metal
 
 The downconverter testbench is one deck an output case (benches/downconv), each with its own VCM source, drivers, downconverter and whole alcove_array. It drives OUTP and OUTN as DC levels through 250 kOhm with 1 pF each (CTA1's closed-loop output) and runs every phase of the frame through alcove_drivers. Each line carries 18 fF of wire and the whole array, so the precharge group, its refresh switches and the PA and PB phases that take charge off the same capacitors onto the bottom plates are all the real ones. The array's inputs sit at the matching input level through 100 kOhm a side and its outputs see CTA1's input load. Each case runs at code 0 and again at code 15. frames_1pct counts the frames from the first series phase until the line stays within 1% of full scale of its value at the seventh parallel phase, and line_err_rel_pct compares that value with (OUTP - OUTN)/4, so it includes the charge that the precharge phases take. Five cases span the output range (1.15/0.45 V, 1.0/0.6 V and 0.8 V, both ways round), and six sit at the woken macro's output common mode, 0.81 and 0.87 V, and at 0.95 V, with 175 mV between the outputs (the lines for +-5 mV at the input).
 
-.. list-table:: downconverter testbench, worst of codes 0 and 15 (CI run on 80e8354, extracted array, other blocks schematic)
+.. list-table:: downconverter testbench, worst of codes 0 and 15 (CI run on 719dcc6, extracted array, other blocks schematic)
    :header-rows: 1
 
    * - Figure
@@ -120,20 +120,20 @@ The downconverter testbench is one deck an output case (benches/downconv), each 
      - 0.94
      - 0.94
    * - line short of (OUTP - OUTN)/4, 1.15/0.45 V (%)
-     - 4.78
-     - 4.97
-     - 6.00
+     - 5.13
+     - 4.85
+     - 6.41
    * - the same at 0.81 V common mode (%)
-     - 5.03
-     - 4.90
-     - 6.44
+     - 5.79
+     - 3.38
+     - 6.53
    * - the same at 0.87 V common mode (%)
-     - 4.05
-     - 7.58
-     - 6.24
+     - 5.43
+     - 2.60
+     - 6.51
    * - the same at 0.95 V common mode (%)
-     - 2.54
-     - 10.06
-     - 5.81
+     - 4.79
+     - 3.67
+     - 6.44
 
-The line falls short as the common mode rises at ss_cold, because both devices of each series gate lose their drive near 0.9 V at 1.62 V and -40 C, and the string ends the series phase short of OUTP - OUTN: 1.4% at 0.81 V, 3.7% at 0.87 V and 6.2% at 0.95 V (development runs at ss_cold), settled at tt. frames_1pct does not show it, because DR empties the string before every DS and the shortfall repeats at each refresh. Row downconv_line holds the line within 10% at the operating-point cases. At 0.95 V and ss_cold it misses by 0.06% and is not mended (signoff/pending). The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the five-case deck of that time. That deck shared one VCM source among its five cases, which raised every line by 0.1 to 0.2 mV.
+With the standard-Vt NMOS the line fell short as the common mode rose at ss_cold, because both devices of each series gate lost their drive near 0.9 V at 1.62 V and -40 C and the string ended the series phase short of OUTP - OUTN: 1.4% at 0.81 V, 3.7% at 0.87 V and 6.2% at 0.95 V (development runs at ss_cold), settled at tt. The settled line was then 4.90, 7.58 and 10.06% short at ss_cold, and the last missed the 10% of row downconv_line (CI run on 80e8354). frames_1pct did not show it, because DR empties the string before every DS and the shortfall repeats at each refresh. With the low-Vt NMOS the line at ss_cold is the most accurate of the three corners. At tt and ff_hot it is up to 2.3 points further short than before (2.54 to 4.79% at 0.95 V at tt, 4.05 to 5.43% at 0.87 V). A low-Vt NMOS conducts more at the same DS level and leaks more when off; which of the two costs the line was not separated. The common part of about 5 to 6% at every level is the charge that the precharge phases take. The first units of 125 fF with C_PC3 of 266 fF took 2.44 frames at code 0 and 2.94 frames at code 15 at tt in the five-case deck of that time. That deck shared one VCM source among its five cases, which raised every line by 0.1 to 0.2 mV.

@@ -13,33 +13,33 @@ alcove_bias (beta multiplier, start-up) ──► CTA1 levels       alcove_pdsw:
 
 ## Results
 
-Every figure below is from the clean-clone CI run of `.ci/run` on commit 80e8354 ("Give the review table's T3, T4, T5 and T7 rows their repairs and runs", 2026-12-21), with the committed trim code 2 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbenches and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
+Every figure below is from the clean-clone CI run of `.ci/run` on commit 719dcc6 ("Run cta1_loop with KLU and split the model's CTA1 run into a KLU transient and a Sparse hold run, which the low-Vt series NMOS needed to keep them converging", 2026-12-21), with the committed trim code 2 where a row uses it and code 0 where a row is untrimmed. The whole-macro rows (chain, thd, rin, wake, pdown), the downconverter testbenches and the model's transistor run simulate the extracted array with every other block as its schematic, which carries junction areas and estimated wire loads. The block rows (cta1_loop, bias_start, drivers) are schematic. array_gain and the area are from the drawn array alone. The model rows come from the Python model on block runs at each corner (doc/blocks/model.rst), and their noise figures are estimates. Every figure of the whole macro is read at the output's valid window (see Timing). The datasheet (doc/datasheet.rst) gives the same figures with the power by block, the noise budget and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.66 | 30.60 | 30.63 | extracted array |
-| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.74 | 30.74 | 30.69 | extracted array |
-| rin: input resistance, committed code (MOhm) | at least 20 | 54.3 | 58.2 | 37.9 | extracted array |
-| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 53.1 to 63.6 | | | extracted array |
-| rin_stretch (MOhm, stretch) | at least 100 | 54.3 (missed) | | | extracted array |
-| output common mode at the valid windows, +-5 mV (V) | | 0.838 to 0.839 | 0.862 to 0.864 | 0.825 to 0.826 | extracted array |
+| gain: 1 kHz, 2 mVpp from 100 kOhm a side, code 0 (dB) | 29 to 32 | 30.65 | 30.72 | 30.62 | extracted array |
+| function: DC gain of the woken macro, +-5 mV (dB) | 29 to 32 | 30.73 | 30.78 | 30.69 | extracted array |
+| rin: input resistance, committed code (MOhm) | at least 20 | 46.4 | 266 | 37.2 | extracted array |
+| rin_mismatch: 5 samples at tt (MOhm) | at least 20 | 46.0 to 48.2 | | | extracted array |
+| rin_stretch (MOhm, stretch) | at least 100 | 46.4 (missed) | | | extracted array |
+| output common mode at the valid windows, +-5 mV (V) | | 0.838 to 0.839 | 0.862 to 0.863 | 0.825 to 0.826 | extracted array |
 | wake: EN to output within 1% (us) | at most 100 | 65.3 | 70.3 | 60.3 | extracted array |
 | wake_margin: the same with 20% margin (us) | at most 80 | 65.3 | 70.3 | 60.3 | extracted array |
-| wake_ready: output error at READY (%) | at most 1 | 0.22 | 0.28 | 0.29 | extracted array |
-| valid_ripple: output over the valid window (%) | at most 0.25 | 0.12 | 0.17 | 0.13 | extracted array |
-| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -68.0 | -68.5 | -63.6 | extracted array |
+| wake_ready: output error at READY (%) | at most 1 | 0.23 | 0.27 | 0.29 | extracted array |
+| valid_ripple: output over the valid window (%) | at most 0.25 | 0.11 | 0.14 | 0.12 | extracted array |
+| thd_transistors: 1 kHz, 40 mVpp (dBc) | at most -56 | -64.3 | -65.3 | -66.3 | extracted array |
 | power: active analog supply, 1.8 V, 27 C (uW) | at most 12 | 5.23 | | | extracted array |
 | pdown: power-down analog current (nA) | at most 100 | | | 0.16 | extracted array |
 | dr: dynamic range, 1 Hz to 1 kHz, 40 mVpp, estimate (dB) | at least 70 | 71.8 | 73.6 | 51.7 (out of reach) | model |
-| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.1 | -76.4 | -79.4 | model |
+| thd: 200 Hz, 40 mVpp (dBc) | at most -50 | -80.1 | -77.7 | -79.4 | model |
 | nef_stretch: NEF with the pi/2 factor, estimate (stretch) | at most 4 | 9.5 (missed) | 8.5 (missed) | 91.0 (missed) | model |
-| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.003 | 0.036 | 0.034 | model and extracted array |
+| model_gain: model against transistors on untrimmed gain (dB) | at most 0.3 | 0.013 | 0.003 | 0.031 | model and extracted array |
 | cta1_pm: differential loop phase margin (deg) | at least 60 | 88.4 | 88.2 | 88.6 | schematic |
 | cta1_cm_pm: common-mode loop phase margin (deg) | at least 45 | 85.3 | 85.2 | 85.5 | schematic |
 | bias_start: EN to reference within 5% (us) | at most 20 | 9.8 | 11.9 | 7.5 | schematic |
 | downconv_settle: precharge lines within 1%, worst of 11 cases (frames) | at most 2 | 0.94 | 0.94 | 0.94 | extracted array |
-| downconv_line: settled line short of (OUTP - OUTN)/4, 0.81 and 0.87 V common mode (%) | at most 10 | 5.03 | 7.58 | 6.44 | extracted array |
-| downconv_line at 0.95 V common mode (%) | at most 10 | 2.54 | 10.06 (missed) | 5.81 | extracted array |
+| downconv_line: settled line short of (OUTP - OUTN)/4, 0.81 and 0.87 V common mode (%) | at most 10 | 5.79 | 3.38 | 6.53 | extracted array |
+| downconv_line at 0.95 V common mode (%) | at most 10 | 4.79 | 3.67 | 6.44 | extracted array |
 | drivers_leak: drivers with every phase low (nA) | at most 40 | 0.051 | 0.043 | 0.093 | schematic |
 | rin_check: the rin windows on a known 50 MOhm (MOhm) | 45 to 55 | | 50.0 | | resistor |
 | array_gain: the drawn array alone (dB) | 15.02 to 18.02 | 16.81 | 16.76 | 16.79 | extracted |
@@ -48,9 +48,9 @@ Every figure below is from the clean-clone CI run of `.ci/run` on commit 80e8354
 | seq_slack: worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.21 | | | routed sequencer |
 | seq_route: violations after detailed routing | at most 0 | 0 | | | routed sequencer |
 
-Both configurations ran whole. signoff/alcove.toml ended SIGNOFF OPEN with two rows open, both listed in signoff/pending, and its three planted faults caught (pdown, seq_bench, and thd at -35.8, -36.1 and -30.8 dBc). The dynamic range at ff_hot is out of reach: the shot noise of the 0.32 pA leakage on each of CTA1's floating gates sets it (the datasheet's noise budget, and three attempts in Design failures, Model). signoff reads each out_of_reach record of the locked row as a file, finds none, and reports the row as an error, which the pending row covers. The downconverter's line at 0.95 V common mode misses at ss_cold because the series gates are in their dead band there (Design failures, Switch drivers and downconverter). It is not mended. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The wake figures are read at every valid window, so their resolution is 5 us.
+Both configurations ran whole. signoff/alcove.toml ended SIGNOFF OPEN with one row open, listed in signoff/pending, and its three planted faults caught (pdown, seq_bench, and thd at -35.9, -36.1 and -30.8 dBc). The dynamic range at ff_hot is out of reach: the shot noise of the 0.32 pA leakage on each of CTA1's floating gates sets it (the datasheet's noise budget, and three attempts in Design failures, Model). signoff reads each out_of_reach record of the locked row as a file, finds none, and reports the row as an error, which the pending row covers. signoff/alcove_array.toml ended SIGNOFF PASS, with zero DRC errors in Magic and KLayout, an LVS match, and its planted fault caught. The wake figures are read at every valid window, so their resolution is 5 us.
 
-Against the CI run on 1f13f61 of the same design, the figures that moved are those of the testbenches that changed. CTA1's testbenches and the model's CTA1 run now follow the sequencer's wake-up and load CTA1 with the real downconverter (design review T3). The rin testbench steps at 150 us and ends at 300 us, which moved R_in by at most 0.3%, and the wake testbench ends at 460 us, which left every wake time unchanged and moved wake_ready by up to 0.11 points. The downconverter testbench runs each case on its own (T4). The crossing and mismatch runs in doc/crossings.rst (`make crossings`, 2026-12-21) are of an earlier design, with the downconverter's series gates twice as large and code 1, and were not run again on this one (listed in signoff/pending). On that design every row held at every crossing but downconv_settle with ff devices and passives high (2.44 frames against 2), which came from the simulator's tolerance on the downconverter's floating string. On this design R_in at code 1 was 30.5 MOhm with ss devices and passives low and 97.1 MOhm with ff devices and passives high (development runs).
+Against the CI run on 80e8354, the downconverter's series gates now have low-Vt NMOS of the same size, which mends the line at 0.95 V common mode at ss_cold (10.06% short before, 3.67% now; Design failures, Switch drivers and downconverter). At 1.62 V the line is now as accurate as at 1.8 V, so the R_in null moved toward over-compensation at ss_cold (266 MOhm with code 2 against 58.2 MOhm) and the trim guard became 21 nS (Trim); the search still commits code 2. The line at tt and ff_hot is up to 2.3 points further short than with the standard NMOS (4.79% against 2.54% at 0.95 V at tt), and every line holds its 10% at every corner. The THD on transistors moved from -68.0, -68.5 and -63.6 dBc to -64.3, -65.3 and -66.3 dBc at tt, ss_cold and ff_hot, because the IRB loop is the compressing element (design review S6) and its line changed. The other whole-macro figures moved by at most 0.12 dB and 0.03 points. cta1_loop now runs with KLU, and the model's CTA1 run is a KLU transient and a Sparse hold run: with Sparse alone and the low-Vt NMOS, cta1_loop stopped at ff_hot and the planted CTA1 fault stopped the model at ss_cold (Design failures, Testbenches and simulation). The model figures are those of the single run to the fourth digit. The crossing and mismatch runs in doc/crossings.rst (`make crossings`, 2026-12-21) are of an earlier design, with the downconverter's series gates twice as large, standard-Vt and code 1, and were not run again on this one (listed in signoff/pending). On that design every row held at every crossing but downconv_settle with ff devices and passives high (2.44 frames against 2), which came from the simulator's tolerance on the downconverter's floating string. On this design rin alone ran at four crossings (Trim).
 
 The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units sit in common centroid, each capacitor's two units point-symmetric about the centre, inside a ring of 32 dummy units on VSSA, and the N path is the mirror of the P path. In the extraction of the drawing with C_PC3 of 40 fF the six bottom plates of the P path totalled 146.2 fF to VSSA and those of the N path 146.8 fF (doc/blocks/array.rst).
 
@@ -101,18 +101,18 @@ The datasheet is doc/datasheet.rst. Block notes, the model's among them, are in 
 
 ## Trim
 
-The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 16 nS. From tt the null moves furthest toward over-compensation with the passives high (13.3 nS at code 1 with ff devices, 1.8 V and 27 C, development run), and the five mismatch samples at tt moved it by up to 2.7 nS more (15.7 against 18.4 nS, CI run on 1f13f61). The crossings that join low supply with passives high are not yet in that guard (signoff/pending, trim_crossings). The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, with the half-size series gates in the downconverter) finds the sign change between codes 6 and 7, inside the bank, and commits code 2. Code 0 is the untrimmed code of the gain rows. `python3 tools/trim.py --table-only` chooses the code again from the committed table without simulating.
+The code is chosen at typical by `make trim` on the extracted array as the last code whose input conductance is at least 21 nS. From tt the null moves furthest toward over-compensation at ss_cold: 17.9 nS at code 2, from 21.6 nS at tt to 3.75 nS (R_in of 46.4 and 266 MOhm in the CI run above). The five mismatch samples of the earlier design moved it by up to 2.7 nS more, and the guard is the sum; those of this design moved it by at most 0.8 nS toward over-compensation (20.7 to 21.7 nS). The crossings that join low supply with passives high are not yet in that guard (signoff/pending, trim_crossings); development runs at code 2 gave 9.7 and 9.0 nS there at -40 and 85 C, and 27.3 nS with ss devices and passives low at 1.62 V and -40 C. The search of 2026-12-21 (doc/trim_search.csv, extracted array, tt, with low-Vt NMOS in the downconverter's series gates) finds the sign change between codes 7 and 8, inside the bank, and commits code 2. Code 0 is the untrimmed code of the gain rows. `python3 tools/trim.py --table-only` chooses the code again from the committed table without simulating.
 
 | Code | R_in at tt (MOhm, extracted array) |
 |---|---|
-| 0 (untrimmed) | 31.6 |
-| 1 | 42.4 |
-| 2 (committed) | 54.3 |
-| 3 | 77.3 |
-| 5 | 199 |
-| 6 | 589 |
-| 7 | -464 |
-| 15 | -45.9 |
+| 0 (untrimmed) | 28.9 |
+| 1 | 37.5 |
+| 2 (committed) | 46.4 |
+| 3 | 62.0 |
+| 6 | 199 |
+| 7 | 837 |
+| 8 | -2282 |
+| 15 | -54.8 |
 
 ## Sequencer flow
 
@@ -129,39 +129,42 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 ## Simulation cost
 
-The clean-clone `.ci/run` on 80e8354 that made the figures above took 1644 s on 8 cores (27.4 minutes) and 142.1 CPU minutes, user and system time of the whole script from `/usr/bin/time`. The same script on 4caadc8, the commit before these changes, with the locked limits of this landing, took 2881 s and 257.7 CPU minutes on the same machine right after it, so the run on 80e8354 used 45% less CPU time. Both runs had the machine to themselves, and both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. The machine's own speed varies, though, so that 45% is not the cut. A second clean-clone run on 32a1b3b (the same testbenches, documents changed since) gave every figure to the last digit but took 2134 s and 182.4 CPU minutes, 29% below the run on 4caadc8, with every run slower, the unchanged ones too (the sequencer flow took 167 s against 129 s on 80e8354 and 137 s on 4caadc8).
+The clean-clone `.ci/run` on 719dcc6 that made the figures above took 844 s on 8 cores (14.1 minutes) and 71.5 CPU minutes, user and system time of the whole script from `/usr/bin/time`, with an empty HOME.
 
-To take the machine's speed out, the five whole-macro testbenches ran at tt on both commits at the same time, five runs each on the shared 8 cores. They took 3263 CPU seconds on 4caadc8 and 2501 on the present commit: chain 0.85 of its former time, thd 0.86, rin 0.65, wake 0.68 and the model 0.87. Weighted by the runs of the whole CI on 4caadc8, with the downconverter testbench at 0.17 of its former time (one corner, same machine), these give 9800 CPU seconds against 15460, a cut of 37%. The 40% that CI aims at is therefore not shown. At 142 to 182 CPU minutes a machine with 2 cores needs about 75 to 95 minutes, and the longest single run, chain at ss_cold, takes 11 to 13 minutes.
+To measure the cut on one machine at one time, clean clones of both commits ran `.ci/run` side by side, each pinned to four of the eight cores with `taskset` (signoff then runs four jobs at a time in each), with an empty HOME: 4caadc8, the commit before these changes, with the locked limits of this landing, and 719dcc6. 4caadc8 took 113.4 CPU minutes (6805 s) and 2121 s; 719dcc6 took 61.1 CPU minutes (3669 s) and 1151 s, 46% less CPU time. Both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. After 719dcc6 ended, 4caadc8 had the machine to itself for its last 970 s, which can only have made its CPU time smaller, so the cut is not overstated. The machine's speed changes from day to day, which is why the two commits ran at the same time: the clean-clone run on 80e8354, with the same testbenches but standard-Vt series gates, took 142.1 CPU minutes on an earlier day, and the same script on 4caadc8 took 257.7 that day. At 61 to 72 CPU minutes, a machine with 2 cores needs about 35 to 40 minutes (an estimate from these runs, not a run on 2 cores; the longest single runs, chain and thd, took 230 to 302 s).
 
 The cuts, each checked against the figures of the run before it:
 
 - KLU in every whole-macro testbench, through benches/frontend.inc. It takes a fifth off each run and gives the same figures to the last printed digit (rin at tt, development run).
 - The rin testbench steps at 150 us and ends at 300 us instead of 210 and 390 us. Both windows had settled to 0.01 fC a frame by then at every corner, and R_in moved by at most 0.3%.
 - The wake testbench ends at 460 us instead of 560 us. Every wake time is unchanged, and wake_ready moved by up to 0.11 points, because the second case's settled value now comes from 440 to 460 us, where the output still drifts by 0.1%.
-- The downconverter testbench runs each output case in a deck of its own with a 100 ns maximum step. The old deck's five cases paid for each other's time steps, and its 2 ns print step had capped every step. Its 11 decks take about 240 s a corner instead of 1200 s, new cases included.
+- The downconverter testbench runs each output case in a deck of its own with a 100 ns maximum step. The old deck's five cases paid for each other's time steps, and its 2 ns print step had capped every step. Its 11 decks take about 120 s a corner instead of 650 s, new cases included (runs side by side above).
 
-Options that were measured and left out, because they moved a figure (development runs at tt against the runs above):
+cta1_loop and the model's CTA1 transient also run with KLU now, for convergence rather than time (Design failures, Testbenches and simulation).
+
+Options that were measured and left out, because they moved a figure (development runs at tt on 80e8354's design):
 
 - Letting trtol stay at 7 with the sequencer's XSPICE bridges (`set xtrtol`): chain 30.77 dB against 30.66 dB, and R_in 67.3 MOhm against 54.3 MOhm. At 3 the THD was -60.8 dBc against -68.0 dBc.
 - chgtol of 1e-15 C in the rin testbench: R_in at ss_cold 60.6 MOhm against 58.2 MOhm.
 - Device bypass (`.options bypass=1`): chain 35.2 dB and THD -27.6 dBc.
 - Gear integration: a third more time points in the rin testbench.
+- Shorter rin windows: stepping at 140 us and ending at 280 us would move R_in at ss_cold from 266 to about 258 MOhm, because the loop there still moves by about 0.06 nS in the last 10 us before each window's end (read from the waveforms of development runs of rin on the low-Vt design, not run as a deck).
 
-Wall time of each run, one ngspice thread a run with up to eight side by side, from its run folder's file times:
+Wall time of each run in the side-by-side runs above, four at a time on four cores each, from the run folders' file times:
 
-| Bench | Simulated time | 4caadc8 (s) | 80e8354 (s) |
+| Bench | Simulated time | 4caadc8 (s) | 719dcc6 (s) |
 |---|---|---|---|
-| chain | 1.11 ms | 777 to 826 | 571 to 683 |
-| thd | 1.11 ms | 688 to 732 | 455 to 463 |
-| rin, three corners and five samples | 0.39 ms, then 0.30 ms | 538 to 603 | 275 to 388 |
-| wake | 0.56 ms, then 0.46 ms, two cases | 316 to 332 | 180 to 200 |
-| downconv | 36 us twice (codes 0 and 15): five cases in one deck, then one case a deck in 11 decks | 1192 to 1212 | 17 to 27 a deck |
-| model | 0.21 ms of the woken macro, CTA1 for about 180 us, the capacitance runs | 210 to 231 | 130 to 140 |
-| seq_flow | the stock OpenROAD flow and two timing runs | 137 | 129 |
-| cta1_loop, pdown, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 1 to 49 | 1 to 42 |
+| chain | 1.11 ms | 289 to 321 | 231 to 244 |
+| thd | 1.11 ms | 317 to 335 | 230 to 238 |
+| rin, three corners and five samples | 0.39 ms, then 0.30 ms | 208 to 244 | 120 to 137 |
+| wake | 0.56 ms, then 0.46 ms, two cases | 128 to 158 | 78 to 81 |
+| downconv | 36 us twice (codes 0 and 15): five cases in one deck, then one case a deck in 11 decks | 606 to 692 | 9 to 14 a deck |
+| model | 0.21 ms of the woken macro, CTA1 for about 180 us, the capacitance runs | 80 to 85 | 68 to 71 |
+| seq_flow | the stock OpenROAD flow and two timing runs | 84 | 72 |
+| cta1_loop, pdown, drivers, bias_start, seq_rtl | 40 to 60 us, or RTL | 0 to 22 | 0 to 25 |
 
-Runs that share the machine with seven others take up to 40% more time than the same run with fewer beside it (rin at tt_sample_1, 388 s, against tt_sample_5, 275 s, in the run on 80e8354). The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs the shortest testbenches at every crossing and the mismatch runs, eight at a time; it was not run on this design. `make trim` runs 16 rin runs, eight at a time.
+The planted fault on the model's thd row reruns the model at every corner. `make crossings` runs the shortest testbenches at every crossing and the mismatch runs, eight at a time; it was not run on this design. `make trim` runs 16 rin runs, eight at a time.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every review case not yet repaired. Two rows are open in signoff/alcove.toml. The dynamic range at ff_hot is a row of the specification's table, which the gate leakage of CTA1 limits to 51.7 dB (three attempts in Design failures, Model, best 58.1 dB), and the locked limits carry it as out of reach. The downconverter's line at 0.95 V common mode at ss_cold is a project row that misses by 0.06%. The others are review cases and targets that are not met: no reading length is stated (T1), and CTA1's gates and output common mode drift over a long reading, by about 4 mV/ms at ff_hot; the trim guard does not yet cover the crossings that join low supply with passives high (T2); CTA1's folded noise at ff_hot is above what 70 dB allows (T6); the spread of the R_in null leaves 40 MOhm at ff_hot and the 100 MOhm stretch missed; and the crossing and mismatch runs were not run again on this design. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
+signoff/pending lists every row that is not met and every review case not yet repaired. One row is open in signoff/alcove.toml: the dynamic range at ff_hot, a row of the specification's table, which the gate leakage of CTA1 limits to 51.7 dB (three attempts in Design failures, Model, best 58.1 dB), and which the locked limits carry as out of reach. The others are review cases and targets that are not met: no reading length is stated (T1), and CTA1's gates and output common mode drift over a long reading, by about 4 mV/ms at ff_hot; the trim guard does not yet cover the crossings that join low supply with passives high (T2); CTA1's folded noise at ff_hot is above what 70 dB allows (T6); the spread of the R_in null leaves 37.2 MOhm at ff_hot, under the 40 MOhm target, and the 100 MOhm stretch missed; and the crossing and mismatch runs were not run again on this design. The stretch rows (R_in of 100 MOhm, NEF of 4) are printed and missed.
