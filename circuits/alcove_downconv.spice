@@ -32,13 +32,13 @@ CW_T8 t8 VSSA 1f
 
 * SERIES SWITCHES
 * String nodes span 0.45 to 1.15 V. Their channel charge at turn-off follows
-* the signal and the DS level, so the gates are kept small: twice this size
-* moved the R_in null by 13 nS between VDDA of 1.8 and 1.62 V, this size by
-* 5 nS. The NMOS are low-Vt: with the outputs at 0.95 V at ss_cold a
-* standard NMOS of this size is off and the PMOS barely on, so the string
-* ended DS 6.2% short. A low-Vt NMOS of the same size conducts there and
-* carries the same charge per volt of DS, where a wider one would add to
-* the DS-level term.
+* the signal and the DS level, so the gates are kept small: with standard-Vt
+* NMOS twice this size moved the R_in null by 13 nS between VDDA of 1.8 and
+* 1.62 V, this size by 5 nS. The NMOS are low-Vt: with the outputs at 0.95 V
+* at ss_cold a standard NMOS of this size is off and the PMOS barely on, so
+* the string ended DS 6.2% short. A low-Vt NMOS of the same W, L and oxide
+* conducts there, and its channel charge grows with DS at the same rate,
+* where a wider one would add to the DS-level term.
 XMS0N OUTP DS t1 VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS0P OUTP DS_B t1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1N t5 DS t2 VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
