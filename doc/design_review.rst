@@ -190,7 +190,7 @@ The landed design with the drawn array, the model, the sequencer's testbench and
    * - T5
      - CI took 46.6 minutes and 258 CPU minutes on 8 cores, beyond what a 2-core machine ends in 120 minutes.
      - high
-     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step. Clean clones of the commit before and of 719dcc6 ran .ci/run side by side, four cores each: 113.4 against 61.1 CPU minutes, a cut of 46%. The clean-clone run on 719dcc6 took 844 s and 71.5 CPU minutes on 8 cores (README, Simulation cost, with what was tried and left out because it moved a figure).
+     - KLU in every whole-macro testbench, the rin testbench stepped at 150 us and ended at 300 us, the wake testbench ended at 460 us, and the downconv testbench split into eleven one-case decks with a 100 ns maximum step. Clean clones of the commit before and of 719dcc6 ran .ci/run side by side, four cores each: 113.4 against 61.1 CPU minutes, a cut of 46%. The clean-clone run on 719dcc6 took 844 s and 71.5 CPU minutes on 8 cores, and one pinned to two cores 2044 s (README, Simulation cost, with what was tried and left out because it moved a figure).
      - README, Simulation cost
    * - T6
      - CTA1's in-band and folded noise is 2.54 uV at tt and 5.53 uV at ff_hot, so the dynamic range there would miss 70 dB even without the gates' leakage.

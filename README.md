@@ -131,7 +131,7 @@ The two views are the slowest and the fastest of the kit's views around the spec
 
 The clean-clone `.ci/run` on 719dcc6 that made the figures above took 844 s on 8 cores (14.1 minutes) and 71.5 CPU minutes, user and system time of the whole script from `/usr/bin/time`, with an empty HOME.
 
-To measure the cut on one machine at one time, clean clones of both commits ran `.ci/run` side by side, each pinned to four of the eight cores with `taskset` (signoff then runs four jobs at a time in each), with an empty HOME: 4caadc8, the commit before these changes, with the locked limits of this landing, and 719dcc6. 4caadc8 took 113.4 CPU minutes (6805 s) and 2121 s; 719dcc6 took 61.1 CPU minutes (3669 s) and 1151 s, 46% less CPU time. Both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. After 719dcc6 ended, 4caadc8 had the machine to itself for its last 970 s, which can only have made its CPU time smaller, so the cut is not overstated. The machine's speed changes from day to day, which is why the two commits ran at the same time: the clean-clone run on 80e8354, with the same testbenches but standard-Vt series gates, took 142.1 CPU minutes on an earlier day, and the same script on 4caadc8 took 257.7 that day. At 61 to 72 CPU minutes, a machine with 2 cores needs about 35 to 40 minutes (an estimate from these runs, not a run on 2 cores; the longest single runs, chain and thd, took 230 to 302 s).
+To measure the cut on one machine at one time, clean clones of both commits ran `.ci/run` side by side, each pinned to four of the eight cores with `taskset` (signoff then runs four jobs at a time in each), with an empty HOME: 4caadc8, the commit before these changes, with the locked limits of this landing, and 719dcc6. 4caadc8 took 113.4 CPU minutes (6805 s) and 2121 s; 719dcc6 took 61.1 CPU minutes (3669 s) and 1151 s, 46% less CPU time. Both ended SIGNOFF OPEN for alcove and SIGNOFF PASS for alcove_array. After 719dcc6 ended, 4caadc8 had the machine to itself for its last 970 s, which can only have made its CPU time smaller, so the cut is not overstated. The machine's speed changes from day to day, which is why the two commits ran at the same time: the clean-clone run on 80e8354, with the same testbenches but standard-Vt series gates, took 142.1 CPU minutes on an earlier day, and the same script on 4caadc8 took 257.7 that day. A clean clone of f0a83d2 (the testbenches of 719dcc6, documents changed since) pinned to two cores with `taskset` ran the whole of `.ci/run` in 2044 s (34.1 minutes) and 60.9 CPU minutes, with every figure equal to the run on 719dcc6 and the same verdicts.
 
 The cuts, each checked against the figures of the run before it:
 
