@@ -84,7 +84,7 @@ Ports
      - 1.62 to 1.98 V, within 0.1 V of VDDA
      - Sequencer
 
-The output common mode is read by the rin testbench at every valid window after the wake-up, with +-5 mV at the input: 0.838 to 0.839 V at tt, 0.862 to 0.864 V at ss_cold and 0.825 to 0.826 V at ff_hot, and 0.824 to 0.859 V over the five mismatch samples at tt (extracted array). Over a long reading it drifts upward, fastest at ff_hot (see Reading).
+The output common mode is read by the rin testbench at every valid window after the wake-up, with +-5 mV at the input: 0.838 to 0.839 V at tt, 0.862 to 0.863 V at ss_cold and 0.825 to 0.826 V at ff_hot, and 0.824 to 0.859 V over the five mismatch samples at tt (extracted array). Over a long reading it drifts upward, fastest at ff_hot (see Reading).
 
 Using it
 --------

@@ -37,26 +37,13 @@ echo "ocm_v = $&ocm"
 echo "cta1_supply_ua = $&idd_ua"
 
 * STATE AFTER RESET, FOR THE HOLD RUN
-meas tran hna find v(xdut.gna) at=$&t_read
-meas tran hnb find v(xdut.gnb) at=$&t_read
-meas tran hpa find v(xdut.gpa) at=$&t_read
-meas tran hpb find v(xdut.gpb) at=$&t_read
-meas tran hcm find v(xdut.cms) at=$&t_read
-meas tran hop find v(outp) at=$&t_read
-meas tran hon find v(outn) at=$&t_read
-let hold_na_v = hna
-print hold_na_v
-let hold_nb_v = hnb
-print hold_nb_v
-let hold_pa_v = hpa
-print hold_pa_v
-let hold_pb_v = hpb
-print hold_pb_v
-let hold_cm_v = hcm
-print hold_cm_v
-let hold_op_v = hop
-print hold_op_v
-let hold_on_v = hon
-print hold_on_v
+meas tran hold_na_v find v(xdut.gna) at=$&t_read
+meas tran hold_nb_v find v(xdut.gnb) at=$&t_read
+meas tran hold_pa_v find v(xdut.gpa) at=$&t_read
+meas tran hold_pb_v find v(xdut.gpb) at=$&t_read
+meas tran hold_cm_v find v(xdut.cms) at=$&t_read
+meas tran hold_op_v find v(outp) at=$&t_read
+meas tran hold_on_v find v(outn) at=$&t_read
+print hold_na_v hold_nb_v hold_pa_v hold_pb_v hold_cm_v hold_op_v hold_on_v
 .endc
 .end

@@ -62,7 +62,7 @@ The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units
 |---|---|---|---|
 | INP, INN | in | VCM +- 20 mV | Differential input, full scale 40 mVpp |
 | VCM | in | 0.45 V | Input common mode; reference of the precharge lines, of the bottom-plate reset and of CTA1's input plates |
-| OUTP, OUTN | out | common mode 0.82 to 0.87 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load; valid in the window below. The common mode is read at the valid windows after the wake-up: 0.838, 0.863 and 0.825 V at tt, ss_cold and ff_hot, 0.824 to 0.859 V over the mismatch samples at tt (rin). It drifts over a long reading (Open items) |
+| OUTP, OUTN | out | common mode 0.82 to 0.87 V, +- 0.35 V | CTA1 outputs, each for a 1 pF load; valid in the window below. The common mode is read at the valid windows after the wake-up: 0.838, 0.862 and 0.825 V at tt, ss_cold and ff_hot, 0.824 to 0.859 V over the mismatch samples at tt (rin). It drifts over a long reading (Open items) |
 | CLK | in | VDDD | 1.6 MHz |
 | EN | in | VDDD | Low until VDDA, VDDD and CLK are valid; high wakes the macro; low resets the sequencer and powers down |
 | TRIM0 to TRIM3 | in | VDDD | Static precharge code; 0 is untrimmed |
