@@ -54,7 +54,7 @@ Ports
    * - VCM
      - in
      - 0.45 V
-     - Input common mode, and the reference of the precharge lines, the bottom-plate reset and CTA1's input plates
+     - Input common mode, and the reference of the precharge lines, the bottom-plate reset and CTA1's input plates. It must be driven from a source of at most 1 kOhm, the source of the whole-macro testbenches, because a larger source resistance moves the R_in null toward over-compensation
    * - OUTP, OUTN
      - out
      - common mode 0.82 to 0.87 V, +-0.35 V
@@ -94,6 +94,7 @@ We count the rising edges of CLK from E0, the first one at which EN is high. The
 * **Power-up.** EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops have no power-on reset. After a supply dip below 1.62 V with EN high, EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again.
 * **Wake-up.** EN high starts the bias at E1 and holds CTA1 in reset from E1 to E21 (12.5 us), with both stages sampling. The first hold starts at E27, and READY rises at E131. The output is within 1% of its settled value 70.3 us after EN at the slowest corner, so READY marks a settled output at every corner.
 * **Reading.** CTA1's gates float after the wake-up reset, so a reading is limited in length. In development runs of CTA1 with its bias and loads (schematic, no mismatch) the gain held for 3 s at typical while the output common mode rose about 13 mV/s. With fast devices at 85 C the output common mode rose 50 mV in 13 ms and stood at 1.29 V after 0.1 s, and the gain fell by 2% after about 0.15 s (see the limits below). A new wake-up (EN low for at least two CLK cycles, then high) resets CTA1.
+* **Overload.** An input beyond full scale can leave an error at the output that stays until the next wake-up, so after an overload EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again (no run of the project measures that error).
 * **Trim.** TRIM sets the precharge on the DTLNA's bottom plates. Code 2 is the one chosen at typical on the extracted array (R_in against code in the figure below), and code 0 is untrimmed. The code must not change while EN is high.
 * **Power-down.** EN low opens every DTLNA switch, turns off the bias and CTA1, and pulls the outputs to VSSA. The stages keep the last reading's charge, which the next wake-up clears.
 

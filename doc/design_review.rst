@@ -207,3 +207,8 @@ The landed design with the drawn array, the model, the sequencer's testbench and
      - low
      - The model and its measurement code use scipy: connected_components for the switch groups, scipy.linalg for the charge solves and the least-squares fits, scipy.integrate for the noise integrals and frame charges, scipy.fft for the spectra. The figures are unchanged to 1e-10.
      - tests/test_model.py and tests/test_measure.py; the model at every corner
+   * - T9
+     - The documents named neither VCM's source resistance, which moves the R_in null, nor an overload's lasting output error.
+     - medium
+     - VCM from at most 1 kOhm; EN low after an overload.
+     - README and the datasheet; no run
