@@ -74,7 +74,7 @@ The drawn array covers 50,525 um2 (alcove_array.area_um2). Its 24 sampling units
 
 Count the rising edges of CLK from E0, the first one at which EN is high. The frame is 16 cycles (10 us) and starts at E1. Stage A samples from the middle of cycle 0 to the middle of cycle 7, precharges in cycle 8 and holds in cycles 10 to 14, and stage B does the same eight cycles later. The bottom plates go to VCM in the second half of the cycle before sampling (VA in 15, VB in 7). The output holds one value per half-frame over the last cycle of each hold, the CLK cycle that ends at every eighth edge E8m from E32 on. This is the valid window, and the ADC should sample at its end. Over the window the differential output stays within 0.25% of its final value (row valid_ripple). Outside it the output steps by about 3% when a hold opens (2.8 to 3.1% in a development run of rin at tt on the first extracted array), because the hold switches release their channel charge onto CTA1's input plates, and spikes at the start of the downconverter's series phase. Every figure in this project is read 50 ns before the end of a valid window.
 
-The wake-up runs from E0: two synchroniser cycles, the bias and the CTA1 reset until E21, both stages sampling from the middle of cycle E0 (stage A until the middle of E24, stage B without a break until the middle of E32), the first hold from E27, and READY from E131. EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops start in an unknown state and the macro has no power-on reset. The wake bench ramps both supplies over 100 us with EN low and CLK running before EN rises. The macro does not detect a supply dip. After any dip of VDDA or VDDD below 1.62 V with EN high, the MCU must hold EN low for at least two CLK cycles and wait for READY again; until then the outputs and READY carry no meaning. An input beyond full scale can leave an error at the output that stays until the next wake-up, so after an overload EN must go low for at least two CLK cycles, and the outputs mean nothing until READY rises again (no run of the project measures that error).
+The wake-up runs from E0: two synchroniser cycles, the bias and the CTA1 reset until E21, both stages sampling from the middle of cycle E0 (stage A until the middle of E24, stage B without a break until the middle of E32), the first hold from E27, and READY from E131. EN must stay low until VDDA, VDDD and CLK are valid, because the sequencer's flops start in an unknown state and the macro has no power-on reset. The wake bench ramps both supplies over 100 us with EN low and CLK running before EN rises. The macro does not detect a supply dip. An input beyond full scale can leave an error at the output that stays until the next wake-up (no run of the project measures that error). After any dip of VDDA or VDDD below 1.62 V with EN high, and after an overload, the MCU must hold EN low for at least two CLK cycles and wait for READY again; until then the outputs and READY carry no meaning.
 
 ## Using it
 
